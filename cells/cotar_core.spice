@@ -1,0 +1,51 @@
+* Gain-boosted folded-cascode core with PMOS input pair
+
+.subckt cotar_core vdd vss inp inn outp outn vcmfb vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp on off
+
+* INPUT PAIR
+xtail tail vb_tail vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 160 uA with 0.2 V at slow_cold
+xin1 foldn inp tail vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; weak inversion for gm 1.9 mS at 80 uA, 48 um2
+xin2 foldp inn tail vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; matched to xin1
+
+* NMOS SINKS
+* Each side sinks 180 uA, more than the whole tail, so no cascode cuts off on a full step.
+xsk1 foldn vb_sink vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; fixed 135 uA, L=1u for output resistance at 0.15 V
+xsk2 foldp vb_sink vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xsk1
+xsc1 foldn vcmfb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; common-mode share, 45 uA
+xsc2 foldp vcmfb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to xsc1
+
+* NMOS REGULATED CASCODES
+xcn1 outn gaten foldn vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; 100 uA, L=0.5u for gm.ro, 30 um2 gate for the boost loop
+xcn2 outp gatep foldp vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xcn1
+xan1 vdd vss foldn driven vref_n vb_lsp vb_auxn on off cotar_auxn
+xan2 vdd vss foldp drivep vref_n vb_lsp vb_auxn on off cotar_auxn
+
+* PMOS SOURCES
+xsr1 srcn vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 100 uA in weak inversion, 60 um2
+xsr2 srcp vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; matched to xsr1
+
+* PMOS REGULATED CASCODES
+xcp1 outn hgaten srcn vdd sg13_lv_pmos w=120u l=0.2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 100 uA in weak inversion
+xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xcp1
+xap1 vdd vss srcn hdriven vref_p vb_lsn vb_auxp on off cotar_auxp
+xap2 vdd vss srcp hdrivep vref_p vb_lsn vb_auxp on off cotar_auxp
+
+* WIRE LOADS
+* The boost benches break each boost loop across these gate wires.
+xr1 driven gaten Rparasitic r=5
+xr2 drivep gatep Rparasitic r=5
+xr3 hdriven hgaten Rparasitic r=5
+xr4 hdrivep hgatep Rparasitic r=5
+xw1 tail vss cparasitic c=20f
+xw2 foldn vss cparasitic c=15f
+xw3 foldp vss cparasitic c=15f
+xw4 srcn vss cparasitic c=15f
+xw5 srcp vss cparasitic c=15f
+xw6 outn vss cparasitic c=25f
+xw7 outp vss cparasitic c=25f
+xw8 gaten vss cparasitic c=8f
+xw9 gatep vss cparasitic c=8f
+xw10 hgaten vss cparasitic c=8f
+xw11 hgatep vss cparasitic c=8f
+
+.ends cotar_core
