@@ -6,29 +6,30 @@
 xcut iref on vbnc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short device, 10 uA at a few mV
 
 * NMOS MASTER
-* Self-biased wide-swing cascode: the resistor drop sets the replica drain (vref_n)
-* about one saturation voltage above vss, and the sink replica sits at the sinks' own Vds.
-xrn vbnc vb_sink vss rppd w=0.5u l=33u b=0 ; 4.7 kohm, sets vref_n with the cascode's body effect
-xn0c vb_sink vbnc vref_n vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one core cascode finger
-xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one sink finger at 10 uA
+* Self-biased wide-swing cascode. The resistor drop and the cascode's low density set the
+* replica drain (vref_n) near one saturation voltage above vss, rising with temperature, and
+* the sink replica sits at the sinks' own Vds.
+xrn vbnc vb_sink vss rppd w=0.5u l=20u b=0 ; 10.5 kohm, sets vref_n near 0.16 V at typical
+xn0c vb_sink vbnc vref_n vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 8 fingers at an eighth of xn0's density add n.kT/q.ln8 to vref_n
+xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one sink finger at 10 uA
 
 * PMOS MASTER
-xm1 m1 vb_sink vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA copy of the master
+xm1 m1 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA copy of the master
 xm1c vbpc vbnc m1 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode for the copy
-xrp vb_src vbpc vss rppd w=0.5u l=39u b=0 ; mirror image of xrn
-xp0c vb_src vbpc vref_p vdd sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one core cascode finger
+xrp vb_src vbpc vss rppd w=0.5u l=32u b=0 ; 16.7 kohm, mirror image of xrn
+xp0c vb_src vbpc vref_p vdd sg13_lv_pmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; low density, the same PTAT share as xn0c
 xp0 vref_p vb_src vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two source fingers at 5 uA each
 
 * TAIL LINE
-xm2 m2 vb_sink vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, one sixteenth of the tail
+xm2 m2 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, one sixteenth of the tail
 xm2c vb_tail vbnc m2 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
 xdt vb_tail vb_tail vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger
 
 * AUXILIARY PMOS LINES
-xm3 m3 vb_sink vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA for the auxp tails
+xm3 m3 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA for the auxp tails
 xm3c vb_auxp vbnc m3 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
 xda vb_auxp vb_auxp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; equal to one auxp tail
-xm4 m4 vb_sink vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 uA for the auxn shifters
+xm4 m4 vb_sink vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 uA for the auxn shifters
 xm4c vb_lsp vbnc m4 vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; cascode
 xdl vb_lsp vb_lsp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a third of one shifter source
 

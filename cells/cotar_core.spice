@@ -9,14 +9,14 @@ xin2 foldp inn tail vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=18
 
 * NMOS SINKS
 * Each side sinks 180 uA, more than the whole tail, so no cascode cuts off on a full step.
-xsk1 foldn vb_sink vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; fixed 135 uA, L=1u for output resistance at 0.15 V
-xsk2 foldp vb_sink vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xsk1
-xsc1 foldn vcmfb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; common-mode share, 45 uA
-xsc2 foldp vcmfb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to xsc1
+xsk1 foldn vb_sink vss vss sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; fixed 120 uA, L=2u for output resistance at 0.16 V
+xsk2 foldp vb_sink vss vss sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xsk1
+xsc1 foldn vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; common-mode share, 60 uA at the fixed part's density
+xsc2 foldp vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xsc1
 
 * NMOS REGULATED CASCODES
-xcn1 outn gaten foldn vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; 100 uA, L=0.5u for gm.ro, 30 um2 gate for the boost loop
-xcn2 outp gatep foldp vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xcn1
+xcn1 outn gaten foldn vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 uA, Vgs high enough for the auxiliary pair's headroom at fast_hot
+xcn2 outp gatep foldp vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to xcn1
 xan1 vdd vss foldn driven vref_n vb_lsp vb_auxn on off cotar_auxn
 xan2 vdd vss foldp drivep vref_n vb_lsp vb_auxn on off cotar_auxn
 
