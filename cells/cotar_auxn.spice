@@ -32,16 +32,16 @@ xl2 mir mir rail vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xl1 gate mir rail vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xl2
 
 * COMPENSATION
-xcc vss gate vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 60 fF for the boost margin at slow_cold
+xcc vss gate vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 90 fF for the boost margin at slow_cold
 
 * POWER-DOWN CLAMP
 xcl gate off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off
 
 * WIRE LOADS
-xw1 shs vss cparasitic c=3f
-xw2 shr vss cparasitic c=3f
-xw3 gate vss cparasitic c=4f
-xw4 mir vss cparasitic c=2f
-xw5 casc vss cparasitic c=2f
+cw1 shs vss 3f
+cw2 shr vss 3f
+cw3 gate vss 4f
+cw4 mir vss 2f
+cw5 casc vss 2f
 
 .ends cotar_auxn

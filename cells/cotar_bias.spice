@@ -3,13 +3,13 @@
 .subckt cotar_bias vdd vss iref on off assist vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp
 
 * REFERENCE CUT-OFF
-xcut iref on vbnc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short device, 10 uA at a few mV
+xcut iref on vbnc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; long L for its low threshold, only 0.55 V of Vgs at slow_cold
 
 * NMOS MASTER
 * Self-biased wide-swing cascode. The resistor drop and the cascode's low density set the
 * replica drain (vref_n) near one saturation voltage above vss, rising with temperature, and
 * the sink replica sits at the sinks' own Vds.
-xrn vbnc vb_sink vss rppd w=0.5u l=20u b=0 ; 10.5 kohm, sets vref_n near 0.16 V at typical
+xrn vbnc vb_sink vss rppd w=0.5u l=17u b=0 ; 9 kohm, vref_n 0.17 V at typical, the swing ends set the upper bound at 105 C
 xn0c vb_sink vbnc vref_n vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 8 fingers at an eighth of xn0's density add n.kT/q.ln8 to vref_n
 xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one sink finger at 10 uA
 
@@ -42,12 +42,12 @@ xq2c vb_lsn vbpc q2 vdd sg13_lv_pmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68
 xds vb_lsn vb_lsn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to one shifter sink
 
 * WIRE LOADS
-xw1 vb_sink vss cparasitic c=30f
-xw2 vb_src vss cparasitic c=30f
-xw3 vb_tail vss cparasitic c=20f
-xw4 vbnc vss cparasitic c=10f
-xw5 vbpc vss cparasitic c=10f
-xw6 vref_n vss cparasitic c=15f
-xw7 vref_p vss cparasitic c=15f
+cw1 vb_sink vss 30f
+cw2 vb_src vss 30f
+cw3 vb_tail vss 20f
+cw4 vbnc vss 10f
+cw5 vbpc vss 10f
+cw6 vref_n vss 15f
+cw7 vref_p vss 15f
 
 .ends cotar_bias

@@ -15,8 +15,8 @@ xsc1 foldn vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88
 xsc2 foldp vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xsc1
 
 * NMOS REGULATED CASCODES
-xcn1 outn gaten foldn vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 uA, Vgs high enough for the auxiliary pair's headroom at fast_hot
-xcn2 outp gatep foldp vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to xcn1
+xcn1 outn gaten foldn vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 100 uA, Vgs high enough for the auxiliary cascode at fast_hot
+xcn2 outp gatep foldp vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; matched to xcn1
 xan1 vdd vss foldn driven vref_n vb_lsp vb_auxn on off cotar_auxn
 xan2 vdd vss foldp drivep vref_n vb_lsp vb_auxn on off cotar_auxn
 
@@ -32,20 +32,20 @@ xap2 vdd vss srcp hdrivep vref_p vb_lsn vb_auxp on off cotar_auxp
 
 * WIRE LOADS
 * The boost benches break each boost loop across these gate wires.
-xr1 driven gaten Rparasitic r=5
-xr2 drivep gatep Rparasitic r=5
-xr3 hdriven hgaten Rparasitic r=5
-xr4 hdrivep hgatep Rparasitic r=5
-xw1 tail vss cparasitic c=20f
-xw2 foldn vss cparasitic c=15f
-xw3 foldp vss cparasitic c=15f
-xw4 srcn vss cparasitic c=15f
-xw5 srcp vss cparasitic c=15f
-xw6 outn vss cparasitic c=25f
-xw7 outp vss cparasitic c=25f
-xw8 gaten vss cparasitic c=8f
-xw9 gatep vss cparasitic c=8f
-xw10 hgaten vss cparasitic c=8f
-xw11 hgatep vss cparasitic c=8f
+rw1 driven gaten 5
+rw2 drivep gatep 5
+rw3 hdriven hgaten 5
+rw4 hdrivep hgatep 5
+cw1 tail vss 20f
+cw2 foldn vss 15f
+cw3 foldp vss 15f
+cw4 srcn vss 15f
+cw5 srcp vss 15f
+cw6 outn vss 25f
+cw7 outp vss 25f
+cw8 gaten vss 8f
+cw9 gatep vss 8f
+cw10 hgaten vss 8f
+cw11 hgatep vss 8f
 
 .ends cotar_core

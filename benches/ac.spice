@@ -1,0 +1,44 @@
+Cotar open-loop differential gain in the gain-of-2 stage load
+
+.include cells/cotar.spice
+.include benches/stage.spice
+
+.param vcmi=0.25 vcmo=0.54
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+ven en 0 {vdd}
+vcm vcmo 0 {vcmo}
+xiref vbench iref ibias
+
+* DIFFERENTIAL SERVO
+* Closes the differential loop at DC only (tau of 1e6 s), so the 10 Hz gain is the open-loop gain.
+eerr err 0 outp outn 1
+rservo err hold 1meg
+cservo hold 0 1
+ep drvp 0 vol='vcmi - v(hold)/2'
+en drvn 0 vol='vcmi + v(hold)/2'
+vacp sump drvp dc 0 ac 0.5
+vacn drvn sumn dc 0 ac 0.5
+
+* STAGE LOAD IN PHASE 2
+xcfp sumn outp cap_cmim w=18.2u l=18.2u
+xcfn sump outn cap_cmim w=18.2u l=18.2u
+xcs1p sump 0 cap_cmim w=18.2u l=18.2u
+xcs2p sump 0 cap_cmim w=18.2u l=18.2u
+xcs1n sumn 0 cap_cmim w=18.2u l=18.2u
+xcs2n sumn 0 cap_cmim w=18.2u l=18.2u
+xclp outp 0 cap_cmim w=25.75u l=25.75u
+xcln outn 0 cap_cmim w=25.75u l=25.75u
+
+xdut vdd 0 sump sumn outp outn vcmo iref en cotar
+
+.control
+op
+ac dec 10 1 1g
+let gain_db=db(v(outp)-v(outn))
+meas ac dc_gain_db find gain_db at=10
+meas ac unity_hz when gain_db=0
+.endc
+.end
