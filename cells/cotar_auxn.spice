@@ -32,7 +32,7 @@ xl2 mir mir rail vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xl1 gate mir rail vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xl2
 
 * COMPENSATION
-xcc vss gate vss vss sg13_lv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 90 fF for the boost margin at slow_cold
+xcc vss gate vss vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 140 fF, 56 degrees of boost margin at slow_cold
 
 * POWER-DOWN CLAMP
 xcl gate off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off

@@ -26,7 +26,7 @@ xcf2 fastn vss cap_cmim w=14u l=14u ; matched to xcf1
 xmd mirror mirror rail vdd sg13_lv_pmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger, short L keeps the gate load on mirror small
 xmo sense mirror rail vdd sg13_lv_pmos w=18u l=0.2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; three fingers feed the diode
 xd sense sense vss vss sg13_lv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; three fingers of the sinks' 10u/2u at the sinks' density
-xwr sense vcmfb Rparasitic r=5 ; the cmfb bench breaks the loop across this wire
+rw1 sense vcmfb 5 ; the cmfb bench breaks the loop across this wire
 
 * TRIM
 * The slow amplifier below moves the trim until the output common mode equals vcmo, so the
@@ -64,15 +64,15 @@ xch hold on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xco vcmfb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the sinks off
 
 * WIRE LOADS
-xw1 rail vss cparasitic c=5f
-xw2 mirror vss cparasitic c=5f
-xw3 sense vss cparasitic c=5f
-xw4 vcmfb vss cparasitic c=10f
-xw5 hold vss cparasitic c=3f
-xw6 slow vss cparasitic c=3f
-xw7 ref vss cparasitic c=4f
-xw8 fastp vss cparasitic c=2f
-xw9 fastn vss cparasitic c=2f
-xw10 preset vss cparasitic c=2f
+cw1 rail vss 5f
+cw2 mirror vss 5f
+cw3 sense vss 5f
+cw4 vcmfb vss 10f
+cw5 hold vss 3f
+cw6 slow vss 3f
+cw7 ref vss 4f
+cw8 fastp vss 2f
+cw9 fastn vss 2f
+cw10 preset vss 2f
 
 .ends cotar_cmfb
