@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are
+schematic, from private runs of the block benches at typical unless a corner is named.
+
+Auxiliary amplifier gain on the NMOS cascodes
+---------------------------------------------
+
+The first cotar_auxn (NMOS pair 10u/0.5u, PMOS load 4u/1u) gave 22 dB, and the whole
+amplifier 60.5 dB. In SG13G2 an NMOS in weak inversion has gm/gds of only 20 to 40 at any
+length, and the pair ran at 0.14 V of Vds, so the pair's own gds set the gain. The PMOS
+load's gds was 25 times smaller and did not matter.
+
+Fix, in steps: the level-shift followers moved into their own wells (less shift, so the
+pair gets about 0.3 V of Vds), the pair went to 2 um, the sinks to 1 um, the NMOS cascodes
+to 0.5 um and the input pair to weak inversion (160u/0.3u, gm 1.9 mS). Typical gain rose to
+74 dB. It is still short of the 80 dB row, so dc_gain stays on the pending list. The next
+step is a cascode inside the auxiliary amplifier, which the headroom at 1.08 V allows only
+just.
+
+Boost loop margin
+-----------------
+
+With the auxiliary pair at 5u/4u the NMOS boost loop crossed at 43 MHz with 28 degrees of
+margin. The pair's gate loaded the level-shift follower (3 uA), and that pole sat near
+30 MHz. The pair went to 3u/2u and the follower to 9 uA (16u/0.13u). The margin is now
+61 degrees on the NMOS loop and 54 degrees on the PMOS loop, at a cost of 1.5 dB of gain.
+
+Mirror ratio and finger width
+-----------------------------
+
+A bias replica drawn as one 20 um finger fed a source drawn in 10 um fingers, and the core
+current came out 45% high. The narrow-width effect differs between the two finger widths.
+Every replica in cotar_bias now uses the finger width of the device that it mirrors.
+
+Replica drain voltage
+---------------------
+
+The self-biased wide-swing master first set vref_n at 61 mV, not 150 mV, because the
+cascode replica (0.5 um) has a higher threshold than the sink replica (1 um) and also sees
+body effect. The resistor was lengthened from 9 um to 33 um (about 13 kohm) on the NMOS side
+and to 39 um on the PMOS side.
+
+Sink split
+----------
+
+The plan split each sink into 135 uA fixed and 45 uA from the CMFB. With 10 uA per sink
+finger that ratio needs a fractional finger, so the split is 120 uA fixed (12 fingers at
+the master's own density) and 60 uA from the CMFB.
+
+Reference cut-off at slow_cold
+------------------------------
+
+The first reference cut-off was a 4u/0.13u NMOS in series with the iref pin. At slow_cold
+its gate has only about 0.55 V above the master's cascode gate, the short device's
+threshold is near 0.5 V, and the pin rose to 0.95 V, where the bench mirror on 1.08 V
+delivers only 8.6 uA. The cut-off is now 10u/1u, whose threshold is lower because of the
+reverse short-channel effect.
+
+Feedback polarity in the first benches
+--------------------------------------
+
+The core gives outp - outn = +A (inp - inn), so the feedback capacitor from outp must
+return to inn. The first ac, loop and step benches tied Cf from outp to inp, which is
+positive feedback in phase 2. They were rewired to cross, as the stage does, and a step on
+the bottom plates is inverting, so the step bench drives side p down to move the output up.
+
+Operating point from a dot analysis card
+----------------------------------------
+
+The open-loop bench with ``.ac`` as a card stopped with "Too many iterations without
+convergence", while the same circuit converged when ``op`` ran first from a control block.
+Every bench now runs ``op`` (or its transient) from a control block.

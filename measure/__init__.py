@@ -1,0 +1,13 @@
+from .settle import ANY, FALL, RISE, SettleError, latest, settle_time
+from .waveform import WaveformError, read
+
+__all__ = [
+    "ANY",
+    "FALL",
+    "RISE",
+    "SettleError",
+    "WaveformError",
+    "latest",
+    "read",
+    "settle_time",
+]
