@@ -19,7 +19,7 @@ signoff:
 
 # Vds against Vdsat of every stack device at both swing ends, 1.08 V, -40 and 105 C
 headroom:
-	tclsh scripts/headroom.tcl > runs/headroom.txt
+	{ echo '# Written by make headroom (scripts/headroom.tcl) from the schematic at 1.08 V.'; tclsh scripts/headroom.tcl; } > runs/headroom.txt
 	cat runs/headroom.txt
 
 clean:
