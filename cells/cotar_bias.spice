@@ -15,22 +15,26 @@ xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68
 
 * PMOS MASTER
 xm1 m1 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA copy of the master
-xm1c vbpc vbnc m1 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode for the copy
+xs1 n1 on m1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down switch, since the copy below it leaks 0.1 uA at fast_hot
+xm1c vbpc vbnc n1 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode for the copy
 xrp vb_src vbpc vss rppd w=0.5u l=32u b=0 ; 16.7 kohm, mirror image of xrn
 xp0c vb_src vbpc vref_p vdd sg13_lv_pmos w=40u l=0.2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; low density, the same PTAT share as xn0c
 xp0 vref_p vb_src vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two source fingers at 5 uA each
 
 * TAIL LINE
 xm2 m2 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, one sixteenth of the tail
-xm2c vb_tail vbnc m2 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
+xs2 n2 on m2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down switch
+xm2c vb_tail vbnc n2 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
 xdt vb_tail vb_tail vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger
 
 * AUXILIARY PMOS LINES
 xm3 m3 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA for the auxp tails
-xm3c vb_auxp vbnc m3 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
+xs3 n3 on m3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down switch
+xm3c vb_auxp vbnc n3 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
 xda vb_auxp vb_auxp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; equal to one auxp tail
 xm4 m4 vb_sink vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 uA for the auxn shifters
-xm4c vb_lsp vbnc m4 vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; cascode
+xs4 n4 on m4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down switch
+xm4c vb_lsp vbnc n4 vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; cascode
 xdl vb_lsp vb_lsp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a third of one shifter source
 
 * AUXILIARY NMOS LINES

@@ -72,3 +72,62 @@ Operating point from a dot analysis card
 The open-loop bench with ``.ac`` as a card stopped with "Too many iterations without
 convergence", while the same circuit converged when ``op`` ran first from a control block.
 Every bench now runs ``op`` (or its transient) from a control block.
+
+CMFB static error
+-----------------
+
+The plan's form, a DDA whose outp and outn devices feed a PMOS mirror into the vcmfb diode
+while the vcmo devices draw from the diode node, gave +70 mV of common-mode error at
+slow_cold and -77 mV at fast_hot. The bias current of each degenerated device,
+(vcmo - Vgs)/R, moves about 40% over the corners while the core still needs the same diode
+current, and no mirror ratio fixes that. The vcmo devices also sat near Vds = 0 on the
+diode node. cotar_cmfb now has two paths. The fast path keeps the degenerated outp and
+outn devices, each with its own rppd resistor, and the diode node. A slow difference
+amplifier of four matched long-L devices with their own resistors compares outp and outn
+with vcmo and trims the mirror, so the error at the swing ends is 10 to 12 mV. The sinks'
+1.7 pF on vcmfb puts the diode pole at 31 to 51 MHz, near the crossover, so MIM capacitors
+across the fast resistors add a zero near 20 MHz.
+
+Power-down operating point at slow_cold
+---------------------------------------
+
+The wake, function and start-up benches begin in power-down, and at slow_cold their
+operating point failed in every ngspice homotopy, with NaN spreading from the floating
+bench reference pin. In power-down many nodes are joined only through devices that are
+off by 1e-20 A at -40 C. Every bench now runs with rshunt=1e12, 1 Tohm from each node to
+ground, which draws under 1 nA in all from a 1.32 V supply.
+
+Power-down leakage through the bias copies
+------------------------------------------
+
+At fast_hot the first power-down current was 0.86 uA against the 1 uA row. A listing of
+every device's current in power-down showed that the PMOS line clamps fed about 0.12 uA
+each into the bias copies xm1 to xm3, whose two long-L devices are both off. Long-L NMOS
+leaks most in this kit, because its threshold is lowest. Each copy now has a
+short-channel NMOS switch between its cascode and its mirror device, which drops only a
+few mV when on, and the total fell to 0.48 uA. Narrowing the enable logic, tried first,
+saved only 0.04 uA. The rest is the core's own stack, about 0.38 uA through four off
+devices per side and the tail.
+
+Gain at the hot corners
+-----------------------
+
+The dc_gain row has been attempted four times on the schematic, with the CI configuration
+at every corner:
+
+#. Plan sizes: 60.5 dB at typical.
+#. Longer NMOS devices and a weak-inversion input pair: 74 dB at typical, 67.8 dB at
+   slow_hot.
+#. A cascode on the auxiliary NMOS pair, its gate one PMOS Vsg above vref_n: 84 dB at
+   typical, 69 to 75 dB at the hot corners. At fast_hot the auxiliary cascode ran out of
+   Vds, because the main cascode's gate (its output) falls with the fast NMOS threshold.
+#. Sinks at 2 um, a low-density cascode replica that makes vref_n rise about 0.3 mV/K,
+   the CMFB share at the fixed sink's density, and a 30 um main cascode with a higher Vgs:
+   80.5 dB at fast_hot and 80.8 dB at slow_hot, nominal.
+
+The row is met at every corner, but with about 0.5 dB to spare at 105 C, and 2 of the 40
+fixed-seed mismatch samples at fast_hot fall to 79.0 dB. The margin trades against the
+output swing at slow_hot, whose end gain is 67.0 dB against 66 dB, because vref_n
+sets both the sinks' output resistance and the cascode's share of the 0.29 V at the
+swing's low end. A wider follower for the auxiliary cascode bias gave 81.4 dB at fast_hot
+but cost 0.7 dB at slow_hot, so it was not kept.
