@@ -102,22 +102,18 @@ def test_read_rejects_missing_file(tmp_path):
 
 
 # SETTLING TIME
-def test_rc_rise():
-    time, value = signal("step.txt", "v(outp)")
-    seconds = settle_time(time, value, EDGE, 0.25e-3, RISE)
-    assert seconds * 1e9 == pytest.approx(RISE_NS, rel=0.01)
-
-
-def test_rc_fall():
-    time, value = signal("step.txt", "v(outn)")
-    seconds = settle_time(time, value, EDGE, 0.25e-3, FALL)
-    assert seconds * 1e9 == pytest.approx(FALL_NS, rel=0.01)
-
-
-def test_recovery_either_direction():
-    time, value = signal("wake.txt", "v(xdut.vb_src)")
-    seconds = settle_time(time, value, EDGE, 0.1e-3, ANY)
-    assert seconds * 1e9 == pytest.approx(DIP_NS, rel=0.01)
+@pytest.mark.parametrize(
+    "file, name, band, direction, expected",
+    [
+        ("step.txt", "v(outp)", 0.25e-3, RISE, RISE_NS),
+        ("step.txt", "v(outn)", 0.25e-3, FALL, FALL_NS),
+        ("wake.txt", "v(xdut.vb_src)", 0.1e-3, ANY, DIP_NS),
+    ],
+)
+def test_known_settling(file, name, band, direction, expected):
+    time, value = signal(file, name)
+    seconds = settle_time(time, value, EDGE, band, direction)
+    assert seconds * 1e9 == pytest.approx(expected, rel=0.01)
 
 
 def test_already_settled_either_direction():
