@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom clean
+.PHONY: all function test signoff headroom plots clean
 
 all: function
 
@@ -21,6 +21,18 @@ signoff:
 headroom:
 	{ echo '# Written by make headroom (scripts/headroom.tcl) from the schematic at 1.08 V.'; tclsh scripts/headroom.tcl; } > runs/headroom.txt
 	cat runs/headroom.txt
+
+# Plots of the last signoff run, into doc/
+RUN := build/signoff/cotar/spec
+plots:
+	[ -x build/plotvenv/bin/python ] || /usr/bin/python3 -m venv build/plotvenv
+	build/plotvenv/bin/pip install --quiet matplotlib
+	build/plotvenv/bin/python -m measure.plot doc/wake.png --start 300e-9 --ylabel "outp - outn (V)" \
+		--title "Wake from power-down, 0.25 V held (schematic, signoff run)" \
+		$(foreach corner,tt slow_cold slow_hot fast_hot,$(RUN)/wake/$(corner)/wake.txt:outd:$(corner))
+	build/plotvenv/bin/python -m measure.plot doc/function.png --ylabel "outp - outn (V)" \
+		--title "Six conversions after wake at typical (schematic, signoff run)" \
+		$(RUN)/function/tt/function.txt:outd:tt
 
 clean:
 	rm -rf build

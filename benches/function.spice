@@ -67,5 +67,8 @@ let errors[4]=100*abs(out5-2*in5)
 let errors[5]=100*abs(out6-2*in6)
 let error_pct=vecmax(errors)
 print error_pct
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt outd
 .endc
 .end

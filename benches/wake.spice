@@ -33,8 +33,10 @@ tran 50p 2u 0 50p
 let outd=v(outp)-v(outn)
 let outc=(v(outp)+v(outn))/2
 meas tran cm_final find outc at=2u
+meas tran out_final find outd at=2u
 let cm_error_mv=1000*(cm_final-v(vcmo)[0])
-print cm_error_mv
+let final_error_pct=100*abs(out_final-0.5)
+print cm_error_mv final_error_pct
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt outd outc v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)

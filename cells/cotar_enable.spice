@@ -1,6 +1,6 @@
 * Enable: pin buffer, bias-line clamps and wake-assist pulse
 
-.subckt cotar_enable vdd vss en on off assist vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp
+.subckt cotar_enable vdd vss en on off assist vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp outp outn vcmo
 
 * PIN BUFFER
 xi1n off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, it leaks with off high
@@ -20,6 +20,15 @@ xcn1 vb_sink off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 xcn2 vb_lsn off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn3 vb_auxn off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn4 vref_n off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OUTPUT PARK
+* The outputs are held at vcmo in power-down. Left floating they leak down to about 20 mV,
+* and when phase 2 then closes Cf the step pushes the stage's summing nodes below ground,
+* where its off switches lose charge (33 mV of error on the first output at fast_hot).
+xpn1 outp off vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; only holds against leakage
+xpp1 outp on vcmo vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpn2 outn off vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpp2 outn on vcmo vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WAKE-ASSIST PULSE
 * The assist output is high for about 50 ns after on rises: on delayed by an RC, then NOR with off.
