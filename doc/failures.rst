@@ -131,3 +131,15 @@ output swing at slow_hot, whose end gain is 67.0 dB against 66 dB, because vref_
 sets both the sinks' output resistance and the cascode's share of the 0.29 V at the
 swing's low end. A wider follower for the auxiliary cascode bias gave 81.4 dB at fast_hot
 but cost 0.7 dB at slow_hot, so it was not kept.
+
+Held sample at wake
+-------------------
+
+The wake bench printed a final output of 0.467 V at fast_hot instead of 0.5 V, although it
+settled to its own final value in time. In power-down the outputs leaked down to 20 mV,
+and when phase 2 closed Cf the step pushed the summing nodes below ground, where the
+stage's off NMOS switches conduct. cotar_enable now parks the outputs at vcmo in
+power-down, and the error fell to 1.8%. The rest comes from the wake itself: the sinks
+come up ahead of the PMOS sources and pull both outputs to about 40 mV for 30 ns. Holding
+the park for 50 ns into the wake cut the error to 0.95% but made the common mode settle
+90 ns later at typical, so it was not kept. The item stays open (wake_charge).
