@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom plots clean
+.PHONY: all function test signoff headroom ron plots clean
 
 all: function
 
@@ -21,6 +21,14 @@ signoff:
 headroom:
 	{ echo '# Written by make headroom (scripts/headroom.tcl) from the schematic at 1.08 V.'; tclsh scripts/headroom.tcl; } > runs/headroom.txt
 	cat runs/headroom.txt
+
+# On-resistance of each stage switch at slow_cold
+ron:
+	mkdir -p build/ron
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/stage.spice benches/stage_ron.spice build/ron/
+	{ echo '# Written by make ron (benches/stage_ron.spice) at slow_cold, schematic.'; \
+	  cd build/ron && PDK=ihp-sg13g2 ngspice -b stage_ron.spice | grep -E '^(ron|tau)_'; } > runs/stage_ron.txt
+	cat runs/stage_ron.txt
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec

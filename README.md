@@ -60,8 +60,16 @@ Two make targets serve day-to-day work:
 - `make test` runs what CI runs: the pytest cases of `measure/` and `signoff run` on
   `signoff/cotar.toml`, whole.
 
-`make headroom` lists Vds against the saturation voltage of every stack device at both
-swing ends, at 1.08 V and -40 and 105 C. Its last output is kept in `runs/headroom.txt`.
+Longer records are make targets whose last output is kept in `runs/`:
+
+| Target | Record | What it shows |
+|---|---|---|
+| `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
+| `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
+| `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
+
+runs/step_tolerance.txt holds the step bench at typical with reltol and the maximum step
+both halved, which moved settle_ns by 0.001 ns.
 
 ## Sign-off
 
