@@ -30,7 +30,10 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 .save v(outp) v(outn) v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
 
 .control
-tran 50p 3u 0 50p
+* The ramp starts from a chip with every node at 0 V, so no operating point is solved. At
+* slow_cold the unpowered circuit has no operating point that ngspice can find: its nodes
+* are held only by 1e-20 A leakage and the 1 Tohm shunts.
+tran 50p 3u 0 50p uic
 let outd=v(outp)-v(outn)
 let outc=(v(outp)+v(outn))/2
 set wr_singlescale

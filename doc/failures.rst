@@ -143,3 +143,14 @@ power-down, and the error fell to 1.8%. The rest comes from the wake itself: the
 come up ahead of the PMOS sources and pull both outputs to about 40 mV for 30 ns. Holding
 the park for 50 ns into the wake cut the error to 0.95% but made the common mode settle
 90 ns later at typical, so it was not kept. The item stays open (wake_charge).
+
+Start-up operating point at slow_cold
+-------------------------------------
+
+After the bias copies got their power-down switches and the outputs their park devices,
+the start-up bench stopped at slow_cold before its first time point: with the supply at
+0 V every node of the amplifier is held only by 1e-20 A of leakage and the 1 Tohm shunts,
+and no gmin or source stepping found an operating point (the same deck solved at 27 C).
+A supply ramp starts from a discharged chip, so the bench now begins its transient from
+0 V on every node (``uic``) and solves no operating point. The stage samples through the
+ramp, so its capacitors are charged before phase 2 as before.
