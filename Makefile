@@ -38,7 +38,7 @@ plots:
 	build/plotvenv/bin/python -m measure.plot doc/wake.png --start 300e-9 --ylabel "outp - outn (V)" \
 		--title "Wake from power-down, 0.25 V held (schematic, signoff run)" \
 		$(foreach corner,tt slow_cold slow_hot fast_hot,$(RUN)/wake/$(corner)/wake.txt:outd:$(corner))
-	build/plotvenv/bin/python -m measure.plot doc/function.png --ylabel "outp - outn (V)" \
+	build/plotvenv/bin/python -m measure.plot doc/function.png --stop 2.69e-6 --ylabel "outp - outn (V)" \
 		--title "Six conversions after wake at typical (schematic, signoff run)" \
 		$(RUN)/function/tt/function.txt:outd:tt
 

@@ -71,14 +71,15 @@ of the plan and were then checked against the first transistor circuit.
    * - R9
      - Slow_cold. The large bias lines take 110 to 180 ns to wake at 8 uA per diode.
      - moderate
-     - Wake-assist pulse of about 50 ns from cotar_enable.
-     - wake bench, which settles every bias line to 1% inside wake_ns
+     - Wake-assist pulse of about 50 ns from cotar_enable. The pulse is made, but
+       cotar_bias does not use it yet (open item wake_assist).
+     - wake bench, which holds every bias line to 1% inside wake_ns
    * - R10
      - Slow_cold, 1.08 V. Minimum-length transmission gates passing 0.54 V sit below
        threshold, about 200 kohm for 2 um.
      - moderate
      - Long-L transmission gates sized from their on-resistance at slow_cold.
-     - benches/stage_ron.spice, run by hand at slow_cold
+     - ``make ron`` (benches/stage_ron.spice at slow_cold), recorded in runs/stage_ron.txt
    * - C1
      - Wake and start-up measured on v(outp,outn) alone. A symmetric circuit with zero
        input reads as settled at once even with its bias or CMFB dead, and a common mode

@@ -18,6 +18,7 @@ def main(arguments=None):
     parser.add_argument("--title", default="")
     parser.add_argument("--ylabel", default="V")
     parser.add_argument("--start", type=float, default=0.0, help="seconds, shown as 0 ns")
+    parser.add_argument("--stop", type=float, default=None, help="seconds, last time shown")
     options = parser.parse_args(arguments)
 
     # Imported here so that the settling measure never needs matplotlib
@@ -36,7 +37,8 @@ def main(arguments=None):
         if column not in data:
             print(f"error: {path} has no column {column}", file=sys.stderr)
             return 1
-        axes.plot([(t - options.start) * 1e9 for t in data["time"]], data[column], label=label, linewidth=1)
+        points = [(t, v) for t, v in zip(data["time"], data[column]) if options.stop is None or t <= options.stop]
+        axes.plot([(t - options.start) * 1e9 for t, _ in points], [v for _, v in points], label=label, linewidth=1)
 
     axes.set_xlabel("ns")
     axes.set_ylabel(options.ylabel)

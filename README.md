@@ -34,7 +34,7 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 | cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode |
 | cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode |
 | cotar_cmfb | cells/cotar_cmfb.spice | differential-difference CMFB ending in a diode node |
-| cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, wake-assist pulse |
+| cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, output park at vcmo in power-down, wake-assist pulse |
 
 ## Pins
 
@@ -49,7 +49,39 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one run of
+`signoff run signoff/cotar.toml` made by `.ci/run` on a clean clone at commit 5844f29, at
+the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
+fast_hot). Only the rows marked met are met; the others are on `signoff/pending`.
+
+| Row | Limit | Worst (corner) | Best | Status |
+|---|---|---|---|---|
+| dc_gain | at least 80 dB | 80.47 dB (fast_hot) | 86.64 dB (tt) | met |
+| dc_gain_typical (stretch) | at least 90 dB | 86.64 dB (tt) | | missed |
+| dc_gain_mismatch, 10 fixed-seed samples per corner | at least 80 dB | 79.36 dB (fast_hot, sample 6) | 87.37 dB | missed: 4 of 40 samples, all at fast_hot |
+| phase_margin | at least 55 deg | 95.4 deg (slow_hot) | 99.7 deg (fast_hot) | met |
+| settling, 0.5 V step to 0.1% | at most 150 ns | 46.2 ns (slow_hot) | 31.9 ns (slow_cold) | met |
+| output_swing at 1.08 V | at least 1.0 Vpp | 1.0 Vpp (slow_hot) | 1.2 Vpp (tt, slow_cold) | met |
+| wake, from en to 0.1% with bias and CMFB | at most 400 ns | 564 ns (slow_cold) | 374 ns (fast_hot) | missed at slow_cold (564 ns) and slow_hot (547 ns) |
+| supply_current | at most 1000 uA | 507.5 uA (tt) | | met |
+| sleep_current | at most 1 uA | 0.46 uA (fast_hot) | | met |
+| offset_sigma (stretch), 30 samples | at most 2 mV | 1.04 mV (tt) | | met |
+| function_typical | at most 0.1% | 0.0115% (tt) | | met |
+| function | at most 0.1% | 0.0325% (slow_hot) | 0.0115% (tt) | met |
+| boost_n_stability | at least 50 deg | 56.7 deg (slow_cold) | 64.7 deg (fast_hot) | met |
+| boost_p_stability | at least 50 deg | 59.7 deg (slow_cold) | 64.1 deg (slow_hot) | met |
+| cmfb_stability, at 0 and 0.25 V per side | at least 50 deg | 55.0 deg (fast_hot) | 85.8 deg (slow_cold) | met |
+| startup, 1 us supply ramp | at most 1000 ns | 367 ns (slow_cold) | 150 ns (tt) | met |
+| model_settling, logic and flow rows | | | | not built: no model, sequencer or flow yet |
+
+The wake plot shows the differential output of the wake bench at each corner; the fast_hot
+curve settles 1.8% low because the held sample loses charge during the wake (item
+wake_charge). The function plot shows the six conversions of the function bench at tt, up
+to the end of the last phase 2.
+
+![Wake from power-down](doc/wake.png)
+
+![Six conversions at typical](doc/function.png)
 
 ## Running it
 
