@@ -1,4 +1,4 @@
-* Enable: pin buffer, bias-line clamps and wake-assist pulse
+* Enable: pin buffer, bias-line clamps, output park and wake-assist pulse
 
 .subckt cotar_enable vdd vss en on off assist vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp outp outn vcmo
 
