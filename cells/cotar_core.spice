@@ -30,12 +30,15 @@ xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.2u ng=12 as=25.8p ad=22.8p ps=
 xap1 vdd vss srcn hdriven vref_p vb_lsn vb_auxp on off cotar_auxp
 xap2 vdd vss srcp hdrivep vref_p vb_lsn vb_auxp on off cotar_auxp
 
+* GATE LINKS
+* Each cascode gate wire is a drawn rsil resistor, so the boost bench can break the loop
+* across it on the schematic and on the extracted netlist alike.
+xrg1 driven gaten vss rsil w=0.5u l=0.5u b=0 ; minimum size, its pole on the gate is far above 10 GHz
+xrg2 drivep gatep vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
+xrg3 hdriven hgaten vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
+xrg4 hdrivep hgatep vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
+
 * WIRE LOADS
-* The boost benches break each boost loop across these gate wires.
-rw1 driven gaten 5
-rw2 drivep gatep 5
-rw3 hdriven hgaten 5
-rw4 hdrivep hgatep 5
 cw1 tail vss 20f
 cw2 foldn vss 15f
 cw3 foldp vss 15f
