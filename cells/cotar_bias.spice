@@ -1,6 +1,6 @@
 * Wide-swing cascode bias generator with sink and source replicas
 
-.subckt cotar_bias vdd vss iref on off assist vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp
+.subckt cotar_bias vdd vss iref on off assist_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp
 
 * REFERENCE CUT-OFF
 xcut iref on vbnc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; long L for its low threshold, only 0.55 V of Vgs at slow_cold
@@ -12,6 +12,12 @@ xcut iref on vbnc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 xrn vbnc vb_sink vss rppd w=0.5u l=17u b=0 ; 9 kohm, vref_n 0.17 V at typical, the swing ends set the upper bound at 105 C
 xn0c vb_sink vbnc vref_n vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 8 fingers at an eighth of xn0's density add n.kT/q.ln8 to vref_n
 xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one sink finger at 10 uA
+
+* WAKE ASSIST
+* Every other line follows vb_sink, and iref alone would take about 150 ns to charge its 2 pF.
+* The pulse adds several times iref into the master for about 50 ns. Any overshoot is hidden,
+* because the cascodes are held off until the sources carry their current.
+xas vb_sink assist_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 40 uA
 
 * PMOS MASTER
 xm1 m1 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA copy of the master
@@ -32,18 +38,10 @@ xm3 m3 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xs3 n3 on m3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down switch
 xm3c vb_auxp vbnc n3 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
 xda vb_auxp vb_auxp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; equal to one auxp tail
-xm4 m4 vb_sink vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 uA for the auxn shifters
-xs4 n4 on m4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; power-down switch
-xm4c vb_lsp vbnc n4 vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; cascode
-xdl vb_lsp vb_lsp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a third of one shifter source
-
-* AUXILIARY NMOS LINES
-xq1 q1 vb_src vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 10 uA for the auxn tails
-xq1c vb_auxn vbpc q1 vdd sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
-xdn vb_auxn vb_auxn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; equal to one auxn tail
-xq2 q2 vb_src vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 3 uA for the auxp shifters
-xq2c vb_lsn vbpc q2 vdd sg13_lv_pmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; cascode
-xds vb_lsn vb_lsn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to one shifter sink
+xm4 m4 vb_sink vss vss sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 6 uA, so the line wakes as fast as vb_src
+xs4 n4 on m4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; power-down switch
+xm4c vb_lsp vbnc n4 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; cascode
+xdl vb_lsp vb_lsp vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; equal to one shifter source
 
 * WIRE LOADS
 cw1 vb_sink vss 30f

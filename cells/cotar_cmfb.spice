@@ -1,6 +1,6 @@
 * Common-mode feedback for the Cotar core: degenerated sense pair with an integrating trim
 
-.subckt cotar_cmfb vdd vss outp outn vcmo vcmfb on off
+.subckt cotar_cmfb vdd vss outp outn vcmo vcmfb on off ready_b
 
 * SWITCHED RAIL AND FOOT
 * The amplifier's PMOS devices sit on the rail and its source resistors return through the
@@ -47,14 +47,11 @@ xsd slow slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xso hold slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xsd
 
 * WAKE PRESET
-* After on rises, hold is tied to mirror for 20 to 80 ns. The trim then starts close to its
-* operating point, not off, which at slow_cold would cost about 1 us of integration.
-xrp on late vss rhigh w=0.5u l=28u b=0 ; 90 kohm
-xcp late vss cap_cmim w=20u l=20u ; 0.6 pF, 55 ns with xrp
-xn1 preset off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR of off and late
-xn2 preset late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum device
-xq1 mid off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short-channel switch in power-down
-xq2 preset late mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum device
+* hold is tied to mirror until the sources carry their current and for about 50 ns after,
+* while the cascodes come out of their clamps. The trim then starts at its operating point
+* and the integrator only removes a small residual.
+xrp ready_b preset vss rhigh w=0.5u l=28u b=0 ; 90 kohm
+xcp preset vss cap_cmim w=20u l=20u ; 0.6 pF, 55 ns with xrp
 xpr hold preset mirror vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L, passes 0.5 V at slow_cold
 
 * POWER-DOWN CLAMPS
@@ -73,6 +70,5 @@ cw6 slow vss 3f
 cw7 ref vss 4f
 cw8 fastp vss 2f
 cw9 fastn vss 2f
-cw10 preset vss 2f
 
 .ends cotar_cmfb

@@ -1,6 +1,6 @@
 * Gain-boosted folded-cascode core with PMOS input pair
 
-.subckt cotar_core vdd vss inp inn outp outn vcmfb vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp on off
+.subckt cotar_core vdd vss inp inn outp outn vcmfb vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp on off ready ready_b
 
 * INPUT PAIR
 xtail tail vb_tail vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 160 uA with 0.2 V at slow_cold
@@ -15,20 +15,20 @@ xsc1 foldn vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88
 xsc2 foldp vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xsc1
 
 * NMOS REGULATED CASCODES
-xcn1 outn gaten foldn vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 100 uA, Vgs high enough for the auxiliary cascode at fast_hot
+xcn1 outn gaten foldn vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 100 uA, wide for the low swing end
 xcn2 outp gatep foldp vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; matched to xcn1
-xan1 vdd vss foldn driven vref_n vb_lsp vb_auxn on off cotar_auxn
-xan2 vdd vss foldp drivep vref_n vb_lsp vb_auxn on off cotar_auxn
+xan1 vdd vss foldn driven vref_n vb_lsp vb_sink off ready_b cotar_auxn
+xan2 vdd vss foldp drivep vref_n vb_lsp vb_sink off ready_b cotar_auxn
 
 * PMOS SOURCES
 xsr1 srcn vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 100 uA in weak inversion, 60 um2
 xsr2 srcp vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; matched to xsr1
 
 * PMOS REGULATED CASCODES
-xcp1 outn hgaten srcn vdd sg13_lv_pmos w=120u l=0.2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 100 uA in weak inversion
-xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xcp1
-xap1 vdd vss srcn hdriven vref_p vb_lsn vb_auxp on off cotar_auxp
-xap2 vdd vss srcp hdrivep vref_p vb_lsn vb_auxp on off cotar_auxp
+xcp1 outn hgaten srcn vdd sg13_lv_pmos w=120u l=0.4u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 100 uA, L=0.4u doubles gm/gds over 0.2u
+xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.4u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xcp1
+xap1 vdd vss srcn hdriven vref_p vb_sink vb_auxp on ready cotar_auxp
+xap2 vdd vss srcp hdrivep vref_p vb_sink vb_auxp on ready cotar_auxp
 
 * GATE LINKS
 * Each cascode gate wire is a drawn rsil resistor, so the boost bench can break the loop
