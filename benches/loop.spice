@@ -17,10 +17,18 @@ xiref vbench iref ibias
 eerr err 0 outp outn 1
 rservo err hold 1meg
 cservo hold 0 1
-ep drvp 0 vol='vcmi - v(hold)/2'
-en drvn 0 vol='vcmi + v(hold)/2'
+ep drvp 0 vol='vcmi - v(hold)/2 - v(cmhold)'
+en drvn 0 vol='vcmi + v(hold)/2 - v(cmhold)'
 rdcp drvp netp 1g
 rdcn drvn netn 1g
+
+* COMMON-MODE SERVO
+* Gate leakage of the input pair flows out through the feed resistors and would lift the
+* summing nodes by up to 0.16 V at fast_hot. The servo lowers both drives until the nodes
+* sit at vcmi, and it is open at the crossover like the one above.
+ecm cmerr 0 vol='1000*((v(sump)+v(sumn))/2 - vcmi)'
+rcm cmerr cmhold 1meg
+ccm cmhold 0 1
 
 * STAGE IN PHASE 2
 * Cs bottom plates are shorted together, which is AC ground for the differential mode.
@@ -43,6 +51,8 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
 .control
 op
+let input_cm_v=(v(sump)+v(sumn))/2
+print input_cm_v
 ac dec 20 1k 10g
 let loop=-(v(netp)-v(netn))/(v(sump)-v(sumn))
 let loop_db=db(loop)

@@ -18,10 +18,18 @@ eerr outd 0 outp outn 1
 vtarget outd err dc -0.25
 rservo err hold 1meg
 cservo hold 0 1
-ep drvp 0 vol='vcmi - v(hold)/2'
-en drvn 0 vol='vcmi + v(hold)/2'
+ep drvp 0 vol='vcmi - v(hold)/2 - v(cmhold)'
+en drvn 0 vol='vcmi + v(hold)/2 - v(cmhold)'
 rdcp drvp sump 1g
 rdcn drvn sumn 1g
+
+* COMMON-MODE SERVO
+* Gate leakage of the input pair flows out through the feed resistors and would lift the
+* summing nodes by up to 0.16 V at fast_hot. The servo lowers both drives until the nodes
+* sit at vcmi, and it holds still like the one above.
+ecm cmerr 0 vol='1000*((v(sump)+v(sumn))/2 - vcmi)'
+rcm cmerr cmhold 1meg
+ccm cmhold 0 1
 
 * STEP ON THE BOTTOM PLATES
 * The bottom plates invert, so side p steps down to move the output up.
@@ -43,11 +51,13 @@ xcln outn 0 cap_cmim w=25.75u l=25.75u
 
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
-.save v(outp) v(outn) @n.xdut.xcore.xcn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcn2.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) v(sump) v(sumn) @n.xdut.xcore.xcn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcn2.nsg13_lv_nmos[ids]
 
 .control
 tran 50p 1u 0 50p
 let outd=v(outp)-v(outn)
+let input_cm=(v(sump)+v(sumn))/2
+meas tran input_cm_v avg input_cm from=500n to=1u
 let casc1=@n.xdut.xcore.xcn1.nsg13_lv_nmos[ids]
 let casc2=@n.xdut.xcore.xcn2.nsg13_lv_nmos[ids]
 meas tran casc1_min min casc1 from=500n to=1u
