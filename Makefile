@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom ron plots clean
+.PHONY: all function test signoff headroom ron cascode plots clean
 
 all: function
 
@@ -29,6 +29,18 @@ ron:
 	{ echo '# Written by make ron (benches/stage_ron.spice) at slow_cold, schematic.'; \
 	  cd build/ron && PDK=ihp-sg13g2 ngspice -b stage_ron.spice | grep -E '^(ron|tau)_'; } > runs/stage_ron.txt
 	cat runs/stage_ron.txt
+
+# Lowest NMOS cascode current during the settling step at tt and fast_hot, schematic only
+CORNER_LINES := .lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n.param vdd=%s\n
+CORNER_tt := mos_tt res_typ cap_typ 27 1.2
+CORNER_fast_hot := mos_ff res_bcs cap_bcs 105 1.32
+cascode:
+	mkdir -p build/cascode
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit cells/*.spice benches/stage.spice benches/step_cascode.spice build/cascode/
+	{ echo '# Written by make cascode (benches/step_cascode.spice) at tt and fast_hot, schematic.'; \
+	  cd build/cascode && $(foreach corner,tt fast_hot,printf '$(CORNER_LINES)' $(CORNER_$(corner)) > corner.spice && \
+	  PDK=ihp-sg13g2 ngspice -b step_cascode.spice | sed -n 's/^\(input_cm_v\|casc[a-z0-9_]*\) *=/$(corner) \1 =/p' && ) true; } > runs/cascode.txt
+	cat runs/cascode.txt
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec

@@ -51,22 +51,13 @@ xcln outn 0 cap_cmim w=25.75u l=25.75u
 
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
-.save v(outp) v(outn) v(sump) v(sumn) @n.xdut.xcore.xcn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcn2.nsg13_lv_nmos[ids]
+.save v(outp) v(outn) v(sump) v(sumn)
 
 .control
 tran 50p 1u 0 50p
 let outd=v(outp)-v(outn)
 let input_cm=(v(sump)+v(sumn))/2
 meas tran input_cm_v avg input_cm from=500n to=1u
-let casc1=@n.xdut.xcore.xcn1.nsg13_lv_nmos[ids]
-let casc2=@n.xdut.xcore.xcn2.nsg13_lv_nmos[ids]
-meas tran casc1_min min casc1 from=500n to=1u
-meas tran casc2_min min casc2 from=500n to=1u
-let cascode_min_ua=1e6*casc1_min
-if casc2_min < casc1_min
-  let cascode_min_ua=1e6*casc2_min
-end
-print cascode_min_ua
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt outd

@@ -49,7 +49,8 @@ of the plan and were then checked against the first transistor circuit.
        a 0.25 V step.
      - moderate
      - Sinks at 180 uA, sources at 100 uA.
-     - step bench, which also prints the lowest cascode current
+     - step bench, and ``make cascode`` (benches/step_cascode.spice at tt and fast_hot),
+       recorded in runs/cascode.txt
    * - R6
      - Offset bench at typical. Sinks of 40 um2 with gm 2.3 times the pair's give about
        2.2 mV sigma.

@@ -98,6 +98,7 @@ Longer records are make targets whose last output is kept in `runs/`:
 |---|---|---|
 | `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
 | `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
+| `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
 | `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
 
 runs/step_tolerance.txt holds the step bench at typical with reltol and the maximum step
