@@ -31,43 +31,52 @@ xcln outn 0 cap_cmim w=25.75u l=25.75u
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
 .control
-* The range grows from zero in 25 mV steps of differential output until the gain first drops below 66 dB.
+* RANGE
+* Each end grows from zero in 10 mV steps of differential output until the gain first drops
+* below 66 dB, and the last step is then halved three times. The sweep stops at 0.9 V each
+* way, far beyond what 1.08 V allows. Every vector is made before the first analysis, so it
+* stays in the constant plot and is seen from each new one.
 let upper=0
 let lower=0
-let open_up=1
-let open_down=1
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let level=0.025*$step
-  if open_up > 0
-    alter vtarget dc=level
+let edge=0
+let level=0
+let width=0
+foreach side 1 -1
+  let edge=0
+  let level=0.01
+  while level < 0.905
+    alter vtarget dc=$side*level
     ac lin 1 10 10
-    let gain=db(v(outp)-v(outn))
-    if gain > 66
-      let upper=level
-    else
-      let open_up=0
+    if db(v(outp)-v(outn)) < 66
+      break
+    end
+    let edge=level
+    let level=level+0.01
+  end
+  let width=0.01
+  repeat 3
+    let width=width/2
+    alter vtarget dc=$side*(edge+width)
+    ac lin 1 10 10
+    if db(v(outp)-v(outn)) > 66
+      let edge=edge+width
     end
   end
-  if open_down > 0
-    alter vtarget dc=-level
-    ac lin 1 10 10
-    let gain=db(v(outp)-v(outn))
-    if gain > 66
-      let lower=level
-    else
-      let open_down=0
-    end
+  if $side > 0
+    let upper=edge
+  else
+    let lower=edge
   end
 end
 let swing_vpp=upper+lower
 print swing_vpp upper lower
 
 * COMMON-MODE ERROR AT THE ENDS
-alter vtarget dc=0.5
+alter vtarget dc=upper
 op
 let cm_error_high_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
 print cm_error_high_mv
-alter vtarget dc=-0.5
+alter vtarget dc=-lower
 op
 let cm_error_low_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
 print cm_error_low_mv
