@@ -34,11 +34,44 @@ xcln outn 0 cap_cmim w=25.75u l=25.75u
 
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
+* TEST CURRENTS
+* Push-pull pairs into the outputs and into the fold nodes, off until the resistance runs.
+itp 0 outp dc 0 ac 0
+itn outn 0 dc 0 ac 0
+ifp 0 xdut.xcore.foldp dc 0 ac 0
+ifn xdut.xcore.foldn 0 dc 0 ac 0
+
 .control
 op
 ac dec 10 1 1g
 let gain_db=db(v(outp)-v(outn))
 meas ac dc_gain_db find gain_db at=10
 meas ac unity_hz when gain_db=0
+
+* OUTPUT RESISTANCE OF EACH SIDE
+* A test current leaves the outp side only through the fold node's conductance to ground
+* (gf) and the source node's to vdd (gs). The output run and the fold run give both, and
+* from them the current of each cascode in the output run.
+alter vacp acmag=0
+alter vacn acmag=0
+alter itp acmag=1
+alter itn acmag=1
+ac lin 1 10 10
+let fold=v(xdut.xcore.foldp)
+let src=v(xdut.xcore.srcp)
+let out=v(outp)
+alter itp acmag=0
+alter itn acmag=0
+alter ifp acmag=1
+alter ifn acmag=1
+ac lin 1 10 10
+let fold=v(xdut.xcore.foldp)
+let src=v(xdut.xcore.srcp)
+let det=ac2.fold*src-ac2.src*fold
+let gf=(src-ac2.src)/det
+let gs=(ac2.fold-fold)/det
+let rout_n_mohm=real(ac2.out/(gf*ac2.fold))/1e6
+let rout_p_mohm=real(ac2.out/(gs*ac2.src))/1e6
+print rout_n_mohm rout_p_mohm
 .endc
 .end
