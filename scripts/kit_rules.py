@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -152,6 +153,15 @@ def spacing_margin(layout, cell, number, tiers):
     return min(margins) if margins else None
 
 
+def check_netlist(path, top):
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error.strerror}") from None
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(top)}\s", text):
+        raise RuleError(f"{path} has no .subckt {top}, so the GDS is not the circuit of this netlist")
+
+
 def measure(path, top):
     layout, cell = load(path, top)
     figures, notes = [], []
@@ -184,8 +194,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("top")
+    parser.add_argument("--netlist", type=Path, help="a netlist that must define the top cell")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.netlist:
+            check_netlist(arguments.netlist, arguments.top)
         figures, notes = measure(arguments.gds, arguments.top)
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)

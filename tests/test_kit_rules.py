@@ -156,6 +156,20 @@ def test_lone_wide_line_gives_lower_bound(tmp_path):
     assert "lower bound" in result.stderr
 
 
+# NETLIST
+def test_netlist_of_same_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* extracted\n.SUBCKT {TOP} vdd vss\n.ends\n")
+    result = run(write(tmp_path / "tie.gds", TIE), TOP, "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+
+
+def test_netlist_of_other_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {TOP}_2 vdd vss\n.ends\n")
+    assert "no .subckt cotar_test" in failed(run(write(tmp_path / "tie.gds", TIE), TOP, "--netlist", netlist))
+
+
 # BROKEN INPUT
 def test_missing_file(tmp_path):
     assert "cannot read" in failed(run(tmp_path / "absent.gds", TOP))
