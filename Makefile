@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom ron cascode plots clean
+.PHONY: all function test signoff headroom ron cascode crossings plots clean
 
 all: function
 
@@ -41,6 +41,9 @@ cascode:
 	  cd build/cascode && $(foreach corner,tt fast_hot,printf '$(CORNER_LINES)' $(CORNER_$(corner)) > corner.spice && \
 	  PDK=ihp-sg13g2 ngspice -b step_cascode.spice | sed -n 's/^\(input_cm_v\|casc[a-z0-9_]*\) *=/$(corner) \1 =/p' && ) true; } > runs/cascode.txt
 	cat runs/cascode.txt
+# Short benches of every block at the range crossings, no mismatch
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec

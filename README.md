@@ -99,7 +99,12 @@ Longer records are make targets whose last output is kept in `runs/`:
 | `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
 | `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
 | `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
+| `make crossings` | runs/crossings.txt | the ac, boost, cmfb, swing, supply and wake benches at the nine range crossings, with no mismatch, and each row that applies there |
 | `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
+
+`scripts/crossings.py` adds the crossings to a configuration of its own in `build/crossings/`,
+which includes `signoff/cotar.toml`, so CI never runs them. The target fails when a row is
+missed or a bench gives no figures, and the record is kept either way.
 
 runs/step_tolerance.txt holds the step bench at typical with reltol and the maximum step
 both halved, which moved settle_ns by 0.001 ns.
