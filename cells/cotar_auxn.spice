@@ -40,10 +40,5 @@ xcc vss gate vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u 
 xcl gate ready_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off
 
 * WIRE LOADS
-cw1 shs vss 3f
-cw2 shr vss 3f
-cw3 gate vss 4f
-cw4 mir vss 2f
-cw5 casc vss 2f
 
 .ends cotar_auxn

@@ -28,9 +28,5 @@ xl1 gate mir rail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xcl gate ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off
 
 * WIRE LOADS
-cw1 shs vss 3f
-cw2 shr vss 3f
-cw3 gate vss 4f
-cw4 mir vss 2f
 
 .ends cotar_auxp

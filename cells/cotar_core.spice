@@ -39,16 +39,5 @@ xrg3 hdriven hgaten vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
 xrg4 hdrivep hgatep vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
 
 * WIRE LOADS
-cw1 tail vss 20f
-cw2 foldn vss 15f
-cw3 foldp vss 15f
-cw4 srcn vss 15f
-cw5 srcp vss 15f
-cw6 outn vss 25f
-cw7 outp vss 25f
-cw8 gaten vss 8f
-cw9 gatep vss 8f
-cw10 hgaten vss 8f
-cw11 hgatep vss 8f
 
 .ends cotar_core
