@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom ron cascode crossings plots clean
+.PHONY: all function test signoff headroom ron cascode crossings plots gds layout-png drc clean
 
 all: function
 
@@ -56,6 +56,23 @@ plots:
 	build/plotvenv/bin/python -m measure.plot doc/function.png --stop 2.69e-6 --ylabel "outp - outn (V)" \
 		--title "Six conversions after wake at typical (schematic, signoff run)" \
 		$(RUN)/function/tt/function.txt:outd:tt
+
+# Layout of the core with its four auxiliary amplifiers, sized from the netlists
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+gds: build/gds/cotar_core.gds
+
+build/gds/cotar_core.gds: layout/cotar_core.py cells/cotar_core.spice cells/cotar_auxn.spice cells/cotar_auxp.spice
+	$(KLAYOUT) -r layout/cotar_core.py
+
+layout-png: build/gds/cotar_core.gds
+	$(KLAYOUT) -r layout/png.py
+
+# The kit's deck on one thread, antennas and density aside
+drc: build/gds/cotar_core.gds
+	rm -rf build/drc
+	$(PYTHON) $(DRC_DECK) --path=build/gds/cotar_core.gds --topcell=cotar_core --run_dir=build/drc --mp=1 --no_density
 
 clean:
 	rm -rf build

@@ -1,0 +1,464 @@
+import os
+import re
+import statistics
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")
+OUT = os.path.join(ROOT, "build", "gds", "cotar_core.gds")
+TOP = "cotar_core"
+
+# LAYERS
+ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+NWELL = (31, 0)
+LABEL = {METAL2: (10, 25), METAL3: (30, 25)}
+
+# RULES AND PITCHES (nm)
+UNIT_GAP = 400
+RES_GAP = 1000
+GROUP_GAP = 2000
+GROUP_MARGIN = 1500
+TAP_INSET = 300
+STUB_X = 800
+ROW_GAP = 1000
+SPACE = 400                 # between tracks and between trunks
+NARROW, MAIN_WIDTH, RAIL_WIDTH = 300, 500, 1000
+PAD = 310                   # Metal1 landing under Via1
+CUT = 190
+RAILS = {"vdd", "vss"}
+MAIN = {"tail", "foldn", "foldp", "srcn", "srcp", "outn", "outp"}
+PROBED = ["foldn", "foldp", "srcn", "srcp", "gaten", "gatep", "hgaten", "hgatep",
+          "driven", "drivep", "hdriven", "hdrivep", "tail"]
+
+
+# NETLISTS
+
+def to_um(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", value)
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_subckts(path):
+    lines = []
+    for raw in open(path):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "devices": []}
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current["devices"].append({"name": words[0], "model": nets[-1], "nets": nets[:-1], "params": params})
+    return subckts
+
+
+def flat_devices():
+    subckts = {}
+    for name in ("cotar_core", "cotar_auxn", "cotar_auxp"):
+        subckts.update(read_subckts(os.path.join(CELLS, name + ".spice")))
+    core, devices = subckts[TOP], {}
+    for device in core["devices"]:
+        if device["model"] in subckts:
+            inner = subckts[device["model"]]
+            mapping = dict(zip(inner["ports"], device["nets"]))
+            for part in inner["devices"]:
+                nets = [mapping.get(net, device["name"] + "/" + net) for net in part["nets"]]
+                devices[device["name"] + "." + part["name"]] = dict(part, nets=nets)
+        else:
+            devices[device["name"]] = device
+    for device in devices.values():
+        params = device["params"]
+        device["w"], device["l"] = to_um(params["w"]), to_um(params["l"])
+        device["ng"] = int(params.get("ng", "1"))
+    return core["ports"], devices
+
+
+PORTS, DEVICES = flat_devices()
+
+
+# UNIT PATTERNS
+
+def unit(name, ng=None):
+    return {"dev": name, "ng": ng or DEVICES[name]["ng"]}
+
+
+def dummy(like):
+    return {"dev": None, "like": like, "ng": 1}
+
+
+def unit_size(name, rows):
+    """Two fingers a unit where the count splits evenly over the rows, else one."""
+    ng = DEVICES[name]["ng"]
+    return 2 if ng % (2 * rows) == 0 else 1
+
+
+def spread(counts):
+    """Units of several devices in one line, each device spread evenly; a pair comes out ABBA."""
+    total = sum(counts.values())
+    keyed = []
+    for index, (name, count) in enumerate(counts.items()):
+        for k in range(count):
+            keyed.append(((k + 0.5) * total / count, (index + k) % len(counts), name))
+    return [name for _, _, name in sorted(keyed)]
+
+
+def one_row(names):
+    sizes = {name: unit_size(name, 1) for name in names}
+    order = spread({name: DEVICES[name]["ng"] // sizes[name] for name in names})
+    return [unit(name, sizes[name]) for name in order]
+
+
+def two_rows(names):
+    """Common centroid over two rows: the second row is the first one reversed."""
+    sizes = {name: unit_size(name, 2) for name in names}
+    counts = {name: DEVICES[name]["ng"] // sizes[name] for name in names}
+    first = spread({name: (count + 1) // 2 for name, count in counts.items()})
+    second = list(reversed(spread({name: count // 2 for name, count in counts.items()})))
+    return [unit(name, sizes[name]) for name in first], [unit(name, sizes[name]) for name in second]
+
+
+def aux(instance, names, mirror=False):
+    units = [unit(instance + "." + name) for name in names]
+    return list(reversed(units)) if mirror else units
+
+
+# FLOORPLAN
+# Rows from the bottom up; each row is a list of groups, and each group gets its own
+# tap strip (and n-well when it holds PMOS). Side n sits on the left, side p on the right.
+
+AUXN_NMOS = ["xcl", "xcc", "xk1", "xp1", "xtl", "xp2", "xk2"]
+AUXN_PMOS = ["xsw", "xcs3", "xfc", "xl1", "xl2", "xcs1", "xcs2"]
+AUXP_NMOS = ["xsw", "xl1", "xl2", "xcs1", "xfs", "xfr", "xcs2"]
+AUXP_PMOS = ["xcl", "xtl", "xp1", "xp2"]
+
+sinks = two_rows(["xsk1", "xsk2", "xsc1", "xsc2"])
+pair = two_rows(["xin1", "xin2"])
+
+ROWS = [
+    [sinks[0]],
+    [sinks[1]],
+    [aux("xan1", AUXN_NMOS), [unit("xrg1")] + one_row(["xcn1", "xcn2"]) + [unit("xrg2")],
+     aux("xan2", AUXN_NMOS, True)],
+    [aux("xan1", AUXN_PMOS), aux("xan1", ["xfs"]), aux("xan1", ["xfr"]),
+     [dummy("xin1")] + pair[0] + [dummy("xin1")],
+     aux("xan2", ["xfr"]), aux("xan2", ["xfs"]), aux("xan2", AUXN_PMOS, True)],
+    [[dummy("xin1")] + pair[1] + [dummy("xin1")]],
+    [aux("xap1", AUXP_NMOS), [unit("xrg3")], one_row(["xtail"]), [unit("xrg4")], aux("xap2", AUXP_NMOS, True)],
+    [aux("xap1", AUXP_PMOS), one_row(["xcp1", "xcp2"]), aux("xap2", AUXP_PMOS, True)],
+    [one_row(["xsr1", "xsr2"])],
+]
+
+
+# GEOMETRY HELPERS
+
+def nm(um):
+    return int(round(um * 200)) * 5
+
+
+def text_um(value_nm):
+    return f"{value_nm / 1000:g}u"
+
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell(TOP)
+layers = {}
+
+
+def layer(spec):
+    if spec not in layers:
+        layers[spec] = layout.layer(*spec)
+    return layers[spec]
+
+
+def rect(spec, left, bottom, right, top_edge):
+    top.shapes(layer(spec)).insert(pya.Box(left, bottom, right, top_edge))
+
+
+def square(spec, x, y, size):
+    rect(spec, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def boxes(cell, spec):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+    return sorted(region.merged().each(), key=lambda polygon: polygon.bbox().left)
+
+
+# DEVICES
+
+pcells = {}
+
+
+def pcell(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def build_unit(spec):
+    """Make the unit's PCell and read its drawn geometry, origin at the bottom left of the diffusion."""
+    if spec["dev"] is None:
+        model = DEVICES[spec["like"]]
+        finger = nm(model["w"] / model["ng"])
+        body = model["nets"][3]
+        spec.update(kind=model["model"].split("_")[-1], nets=[body] * 4, finger=finger, l=nm(model["l"]), body=body)
+    else:
+        device = DEVICES[spec["dev"]]
+        if device["model"] == "rsil":
+            spec.update(kind="rsil", nets=device["nets"])
+            spec["cell"] = pcell("rsil", {"w": text_um(nm(device["w"])), "l": text_um(nm(device["l"]))})
+            heads = sorted((polygon.bbox() for polygon in boxes(spec["cell"], METAL1)), key=lambda box: box.bottom)
+            spec["bottom_pins"] = [(device["nets"][0], heads[0].center().x, heads[0].bottom + 100)]
+            spec["top_pins"] = [(device["nets"][1], heads[-1].center().x, heads[-1].top - 100)]
+            spec["height"], spec["body"] = 0, None
+            return spec
+        finger = nm(device["w"] / device["ng"])
+        spec.update(kind=device["model"].split("_")[-1], nets=device["nets"], finger=finger, l=nm(device["l"]), body=device["nets"][3])
+    spec["cell"] = pcell(spec["kind"], {"w": text_um(spec["finger"] * spec["ng"]), "l": text_um(spec["l"]), "ng": str(spec["ng"])})
+    drain, gate, source = spec["nets"][:3]
+    columns = [polygon.bbox() for polygon in boxes(spec["cell"], METAL1)]
+    spec["bottom_pins"] = [(source if k % 2 == 0 else drain, box.center().x, 0) for k, box in enumerate(columns)]
+    spec["fingers"] = [polygon.bbox() for polygon in boxes(spec["cell"], POLY)]
+    spec["height"] = spec["finger"]
+    spec["top_pins"] = [(gate, (spec["fingers"][0].left + spec["fingers"][-1].right) // 2, None)]
+    return spec
+
+
+def draw_gate(spec, x0, y0):
+    """Strap the unit's poly fingers above the diffusion and bring the gate up on Metal1."""
+    fingers = [box.moved(x0, y0) for box in spec["fingers"]]
+    top_edge = y0 + spec["height"]
+    centre = spec["top_pins"][0][1] + x0
+    left = min(fingers[0].left, centre - 180)
+    right = max(fingers[-1].right, centre + 180)
+    for box in fingers:
+        rect(POLY, box.left, top_edge, box.right, top_edge + 610)
+    rect(POLY, left, top_edge + 250, right, top_edge + 610)
+    square(CONT, centre, top_edge + 430, 160)
+    return top_edge + 300
+
+
+# PLACEMENT IN X
+
+def group_of(units):
+    group = {"units": [build_unit(spec) for spec in units]}
+    bodies = {spec["body"] for spec in group["units"] if spec["kind"] == "pmos"}
+    assert len(bodies) <= 1, bodies
+    assert all(spec["body"] == "vss" for spec in group["units"] if spec["kind"] == "nmos")
+    group["well"] = bodies.pop() if bodies else None
+    if group["well"]:
+        assert all(spec["kind"] == "pmos" for spec in group["units"])
+    x = GROUP_MARGIN
+    for spec in group["units"]:
+        gap = RES_GAP if spec["kind"] == "rsil" else 0
+        box = spec["cell"].bbox()
+        x += gap
+        spec["x"] = x - box.left
+        x += box.width() + gap + UNIT_GAP
+    group["width"] = x - UNIT_GAP + GROUP_MARGIN
+    return group
+
+
+rows = []
+for row_spec in ROWS:
+    groups = [group_of(units) for units in row_spec]
+    width = sum(group["width"] for group in groups) + GROUP_GAP * (len(groups) - 1)
+    x = -width // 2 // 5 * 5
+    for group in groups:
+        group["x"] = x
+        for spec in group["units"]:
+            spec["x"] += x
+        x += group["width"] + GROUP_GAP
+    height = max(spec["height"] for group in groups for spec in group["units"])
+    rows.append({"groups": groups, "height": height})
+
+
+# CHANNEL PINS
+# Channel 2 r is under row r (sources and drains), channel 2 r + 1 above it (gates).
+
+pins = {}
+
+
+def add_pin(channel, net, x, where):
+    pins.setdefault(channel, {}).setdefault(net, []).append((x, where))
+
+
+for r, row in enumerate(rows):
+    for group in row["groups"]:
+        group["tap_net"] = group["well"] or "vss"
+        add_pin(2 * r, group["tap_net"], group["x"] + STUB_X, ("tap", group))
+        for spec in group["units"]:
+            for net, x, y in spec["bottom_pins"]:
+                add_pin(2 * r, net, spec["x"] + x, ("column", y))
+            for net, x, y in spec["top_pins"]:
+                add_pin(2 * r + 1, net, spec["x"] + x, ("gate", spec, y))
+
+
+def width_of(net):
+    return RAIL_WIDTH if net in RAILS else MAIN_WIDTH if net in MAIN else NARROW
+
+
+# TRUNKS ON METAL3
+
+channels_of = {}
+for channel, nets in pins.items():
+    for net in nets:
+        channels_of.setdefault(net, set()).add(channel)
+
+trunks = {}
+for net in sorted((net for net in channels_of if len(channels_of[net]) > 1),
+                  key=lambda net: (width_of(net) == NARROW, -len(channels_of[net]), net)):
+    span = (min(channels_of[net]), max(channels_of[net]))
+    xs = [x for channel in channels_of[net] for x, _ in pins[channel][net]]
+    wanted = int(statistics.median(xs)) // 50 * 50
+    for step in range(4000):
+        x = wanted + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+        if all(abs(x - other["x"]) >= (width_of(net) + width_of(name)) // 2 + SPACE
+               for name, other in trunks.items() if other["span"][0] <= span[1] and span[0] <= other["span"][1]):
+            break
+    trunks[net] = {"x": x, "span": span}
+
+
+# TRACKS ON METAL2
+
+def assign_tracks(channel):
+    spans = []
+    for net, found in pins.get(channel, {}).items():
+        xs = [x for x, _ in found] + ([trunks[net]["x"]] if net in trunks else [])
+        left, right = min(xs) - 200, max(xs) + 200
+        if right - left < 1000:
+            left, right = (left + right) // 2 - 500, (left + right) // 2 + 500
+        spans.append((left, right, net))
+    tracks = []
+    for left, right, net in sorted(spans):
+        for track in tracks:
+            if track["right"] + SPACE <= left:
+                break
+        else:
+            track = {"right": None, "nets": []}
+            tracks.append(track)
+        track["right"] = right
+        track["nets"].append((left, right, net))
+    return tracks
+
+
+y = 0
+for r, row in enumerate(rows):
+    row["bottom_tracks"], row["top_tracks"] = assign_tracks(2 * r), assign_tracks(2 * r + 1)
+    edge = -700
+    for track in row["bottom_tracks"]:
+        size = max(width_of(net) for _, _, net in track["nets"])
+        track["y"] = edge - size // 2
+        edge -= size + SPACE
+    row["tap_top"] = edge - 100
+    tap_height = 1000 if any(group["well"] for group in row["groups"]) else 600
+    row["low"] = row["tap_top"] - tap_height - 500
+    edge = row["height"] + 800
+    for track in row["top_tracks"]:
+        size = max(width_of(net) for _, _, net in track["nets"])
+        track["y"] = edge + size // 2
+        edge += size + SPACE
+    row["high"] = edge
+    row["base"] = y - row["low"]
+    y = row["base"] + row["high"] + ROW_GAP
+    for track in row["bottom_tracks"] + row["top_tracks"]:
+        track["y"] += row["base"]
+
+
+# DRAWING
+
+track_y = {}
+for r, row in enumerate(rows):
+    for channel, tracks in ((2 * r, row["bottom_tracks"]), (2 * r + 1, row["top_tracks"])):
+        for track in tracks:
+            for left, right, net in track["nets"]:
+                half = width_of(net) // 2
+                rect(METAL2, left, track["y"] - half, right, track["y"] + half)
+                track_y[channel, net] = (track["y"], left, right)
+
+
+def via1(x, y):
+    square(METAL1, x, y, PAD)
+    square(VIA1, x, y, CUT)
+
+
+for r, row in enumerate(rows):
+    base = row["base"]
+    for group in row["groups"]:
+        for spec in group["units"]:
+            top.insert(pya.CellInstArray(spec["cell"].cell_index(), pya.Trans(spec["x"], base)))
+            if spec["kind"] != "rsil":
+                stub_from = draw_gate(spec, spec["x"], base)
+                net = spec["nets"][1]
+                y_track = track_y[2 * r + 1, net][0]
+                x = spec["x"] + spec["top_pins"][0][1]
+                rect(METAL1, x - 130, stub_from, x + 130, y_track + PAD // 2)
+                via1(x, y_track)
+            else:
+                net, x, y_head = spec["top_pins"][0]
+                y_track = track_y[2 * r + 1, net][0]
+                rect(METAL1, spec["x"] + x - 80, base + y_head, spec["x"] + x + 80, y_track + PAD // 2)
+                via1(spec["x"] + x, y_track)
+            for net, x, y_from in spec["bottom_pins"]:
+                y_track = track_y[2 * r, net][0]
+                rect(METAL1, spec["x"] + x - 80, y_track - PAD // 2, spec["x"] + x + 80, base + y_from)
+                via1(spec["x"] + x, y_track)
+
+        # TAPS AND WELLS
+        tap_width = group["width"] - 2 * TAP_INSET
+        tap_x = group["x"] + TAP_INSET
+        if group["well"]:
+            tap = pcell("ntap1", {"w": text_um(tap_width), "l": "1u"})
+            tap_bottom = base + row["tap_top"] - 1000
+            rect(NWELL, group["x"], tap_bottom - 500, group["x"] + group["width"], base + row["height"] + 500)
+        else:
+            tap = pcell("ptap1", {"w": text_um(tap_width), "l": "0.6u"})
+            tap_bottom = base + row["tap_top"] - 600
+        top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(tap_x, tap_bottom)))
+        y_track = track_y[2 * r, group["tap_net"]][0]
+        x = group["x"] + STUB_X
+        rect(METAL1, x - 80, tap_bottom + 300, x + 80, y_track + PAD // 2)
+        via1(x, y_track)
+
+trunk_ends = {}
+for net, trunk in trunks.items():
+    ys = [track_y[channel, net][0] for channel in channels_of[net]]
+    half = width_of(net) // 2
+    rect(METAL3, trunk["x"] - half, min(ys) - 300, trunk["x"] + half, max(ys) + 300)
+    for y_via in ys:
+        square(VIA2, trunk["x"], y_via, CUT)
+    trunk_ends[net] = (min(ys), max(ys))
+
+
+# LABELS
+
+for net in PORTS + PROBED:
+    if net in trunks:
+        low, high = trunk_ends[net]
+        spot, spec = pya.Point(trunks[net]["x"], (low + high) // 2 // 5 * 5), LABEL[METAL3]
+    else:
+        (channel,) = channels_of[net]
+        y_track, left, right = track_y[channel, net]
+        spot, spec = pya.Point((left + right) // 2 // 5 * 5, y_track), LABEL[METAL2]
+    top.shapes(layer(spec)).insert(pya.Text(net, pya.Trans(spot)))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+box = top.dbbox()
+print(f"{TOP}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
