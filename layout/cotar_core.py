@@ -10,7 +10,7 @@ OUT = os.path.join(ROOT, "build", "gds", "cotar_core.gds")
 TOP = "cotar_core"
 
 # LAYERS
-ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL = (31, 0)
 LABEL = {METAL2: (10, 25), METAL3: (30, 25)}
@@ -162,6 +162,14 @@ ROWS = [
     [one_row(["xsr1", "xsr2"])],
 ]
 
+placed = {}
+for row_spec in ROWS:
+    for units in row_spec:
+        for spec in units:
+            if spec["dev"]:
+                placed[spec["dev"]] = placed.get(spec["dev"], 0) + spec["ng"]
+assert placed == {name: device["ng"] for name, device in DEVICES.items()}, "a device is missing or drawn twice"
+
 
 # GEOMETRY HELPERS
 
@@ -229,6 +237,8 @@ def build_unit(spec):
             spec["height"], spec["body"] = 0, None
             return spec
         finger = nm(device["w"] / device["ng"])
+        if finger < 300 and finger % 10:
+            raise ValueError(f"{spec['dev']}: the PCell puts no contacts on a {finger} nm finger")
         spec.update(kind=device["model"].split("_")[-1], nets=device["nets"], finger=finger, l=nm(device["l"]), body=device["nets"][3])
     spec["cell"] = pcell(spec["kind"], {"w": text_um(spec["finger"] * spec["ng"]), "l": text_um(spec["l"]), "ng": str(spec["ng"])})
     drain, gate, source = spec["nets"][:3]
