@@ -107,7 +107,7 @@ def unit_size(name, rows):
 
 
 def spread(counts):
-    """Units of several devices in one line, each device spread evenly; a pair comes out ABBA."""
+    """Units of several devices in one line, with each device spread evenly (a pair comes out ABBA)."""
     total = sum(counts.values())
     keyed = []
     for index, (name, count) in enumerate(counts.items()):
@@ -137,10 +137,10 @@ def aux(instance, names, mirror=False):
 
 
 # FLOORPLAN
-# Rows from the bottom up; each row is a list of groups, and each group gets its own
-# tap strip (and n-well when it holds PMOS). Side n sits on the left, side p on the right.
+# Rows run from the bottom up, and each row is a list of groups. Every group has its own
+# tap strip, and an n-well when it holds PMOS. Side n is placed on the left, side p on the right.
 
-AUXN_NMOS = ["xcl", "xcc", "xk1", "xp1", "xtl", "xp2", "xk2"]
+AUXN_NMOS = ["xcl", "xcc", "xtl", "xk1", "xp1", "xp2", "xk2"]
 AUXN_PMOS = ["xsw", "xcs3", "xfc", "xl1", "xl2", "xcs1", "xcs2"]
 AUXP_NMOS = ["xsw", "xl1", "xl2", "xcs1", "xfs", "xfr", "xcs2"]
 AUXP_PMOS = ["xcl", "xtl", "xp1", "xp2"]
