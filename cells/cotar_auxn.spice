@@ -39,6 +39,4 @@ xcc vss gate vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u 
 * Holds the cascode off in power-down and until the sources carry their current.
 xcl gate ready_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off
 
-* WIRE LOADS
-
 .ends cotar_auxn

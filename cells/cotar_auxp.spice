@@ -27,6 +27,4 @@ xl1 gate mir rail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * Holds the cascode off in power-down and until the sources carry their current.
 xcl gate ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the cascode off
 
-* WIRE LOADS
-
 .ends cotar_auxp

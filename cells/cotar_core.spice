@@ -38,6 +38,4 @@ xrg2 drivep gatep vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
 xrg3 hdriven hgaten vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
 xrg4 hdrivep hgatep vss rsil w=0.5u l=0.5u b=0 ; matched to xrg1
 
-* WIRE LOADS
-
 .ends cotar_core
