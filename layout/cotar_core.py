@@ -23,6 +23,7 @@ GROUP_MARGIN = 1500
 TAP_INSET = 300
 STUB_X = 800
 ROW_GAP = 1000
+SIDE_GAP = 2000
 SPACE = 400                 # between tracks and between trunks
 NARROW, MAIN_WIDTH, RAIL_WIDTH = 300, 500, 1000
 PAD = 310                   # Metal1 landing under Via1
@@ -141,7 +142,7 @@ def aux(instance, names, mirror=False):
 # tap strip, and an n-well when it holds PMOS. Side n is placed on the left, side p on the right.
 
 AUXN_NMOS = ["xcl", "xcc", "xtl", "xk1", "xp1", "xp2", "xk2"]
-AUXN_PMOS = ["xsw", "xcs3", "xfc", "xl1", "xl2", "xcs1", "xcs2"]
+AUXN_PMOS = ["xsw", "xl1", "xl2", "xcs1", "xcs2"]
 AUXP_NMOS = ["xsw", "xl1", "xl2", "xcs1", "xfs", "xfr", "xcs2"]
 AUXP_PMOS = ["xcl", "xtl", "xp1", "xp2"]
 
@@ -162,7 +163,11 @@ ROWS = [
     [one_row(["xsr1", "xsr2"])],
 ]
 
-placed = {}
+# The 54 um rppd of each auxn stands upright beside the widest row, with its lower head on
+# the gate channel of the given row. It adds width but no height.
+SIDE = [{"dev": "xan1.xrc", "side": -1, "row": 2}, {"dev": "xan2.xrc", "side": 1, "row": 2}]
+
+placed = {spec["dev"]: 1 for spec in SIDE}
 for row_spec in ROWS:
     for units in row_spec:
         for spec in units:
@@ -299,58 +304,78 @@ for row_spec in ROWS:
     rows.append({"groups": groups, "height": height})
 
 
-# CHANNEL PINS
-# Channel 2 r is under row r (sources and drains), channel 2 r + 1 above it (gates).
+# SIDE RESISTORS
 
-pins = {}
-
-
-def add_pin(channel, net, x, where):
-    pins.setdefault(channel, {}).setdefault(net, []).append((x, where))
-
-
-for r, row in enumerate(rows):
-    for group in row["groups"]:
-        group["tap_net"] = group["well"] or "vss"
-        add_pin(2 * r, group["tap_net"], group["x"] + STUB_X, ("tap", group))
-        for spec in group["units"]:
-            for net, x, y in spec["bottom_pins"]:
-                add_pin(2 * r, net, spec["x"] + x, ("column", y))
-            for net, x, y in spec["top_pins"]:
-                add_pin(2 * r + 1, net, spec["x"] + x, ("gate", spec, y))
+for spec in SIDE:
+    device = DEVICES[spec["dev"]]
+    spec["nets"] = device["nets"]
+    spec["cell"] = pcell("rppd", {"w": text_um(nm(device["w"])), "l": text_um(nm(device["l"])), "b": device["params"]["b"]})
+    heads = sorted((polygon.bbox() for polygon in boxes(spec["cell"], METAL1)), key=lambda box: box.bottom)
+    spec["heads"] = [head.center() for head in heads]
+    box = spec["cell"].bbox()
+    edges = [group["x"] + (group["width"] if spec["side"] > 0 else 0) for row in rows for group in row["groups"]]
+    if spec["side"] < 0:
+        spec["x"] = min(edges) - SIDE_GAP - box.right
+    else:
+        spec["x"] = max(edges) + SIDE_GAP - box.left
+    spec["lower"], spec["upper"] = 2 * spec["row"] + 1, None
 
 
 def width_of(net):
     return RAIL_WIDTH if net in RAILS else MAIN_WIDTH if net in MAIN else NARROW
 
 
+# CHANNEL PINS
+# Channel 2 r is under row r (sources and drains), channel 2 r + 1 above it (gates).
+
+def collect_pins():
+    found = {}
+
+    def add_pin(channel, net, x):
+        found.setdefault(channel, {}).setdefault(net, []).append(x)
+
+    for r, row in enumerate(rows):
+        for group in row["groups"]:
+            group["tap_net"] = group["well"] or "vss"
+            add_pin(2 * r, group["tap_net"], group["x"] + STUB_X)
+            for spec in group["units"]:
+                for net, x, y in spec["bottom_pins"]:
+                    add_pin(2 * r, net, spec["x"] + x)
+                for net, x, y in spec["top_pins"]:
+                    add_pin(2 * r + 1, net, spec["x"] + x)
+    for spec in SIDE:
+        x = spec["x"] + spec["heads"][0].x
+        add_pin(spec["lower"], spec["nets"][0], x)
+        if spec["upper"] is not None:
+            add_pin(spec["upper"], spec["nets"][1], x)
+    return found
+
+
 # TRUNKS ON METAL3
 
-channels_of = {}
-for channel, nets in pins.items():
-    for net in nets:
-        channels_of.setdefault(net, set()).add(channel)
-
-trunks = {}
-for net in sorted((net for net in channels_of if len(channels_of[net]) > 1),
-                  key=lambda net: (width_of(net) == NARROW, -len(channels_of[net]), net)):
-    span = (min(channels_of[net]), max(channels_of[net]))
-    xs = [x for channel in channels_of[net] for x, _ in pins[channel][net]]
-    wanted = int(statistics.median(xs)) // 50 * 50
-    for step in range(4000):
-        x = wanted + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
-        if all(abs(x - other["x"]) >= (width_of(net) + width_of(name)) // 2 + SPACE
-               for name, other in trunks.items() if other["span"][0] <= span[1] and span[0] <= other["span"][1]):
-            break
-    trunks[net] = {"x": x, "span": span}
+def place_trunks():
+    placed_trunks = {}
+    for net in sorted((net for net in channels_of if len(channels_of[net]) > 1),
+                      key=lambda net: (width_of(net) == NARROW, -len(channels_of[net]), net)):
+        span = (min(channels_of[net]), max(channels_of[net]))
+        xs = [x for channel in channels_of[net] for x in pins[channel][net]]
+        wanted = int(statistics.median(xs)) // 50 * 50
+        for step in range(4000):
+            x = wanted + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
+            if all(abs(x - other["x"]) >= (width_of(net) + width_of(name)) // 2 + SPACE
+                   for name, other in placed_trunks.items()
+                   if other["span"][0] <= span[1] and span[0] <= other["span"][1]):
+                break
+        placed_trunks[net] = {"x": x, "span": span}
+    return placed_trunks
 
 
 # TRACKS ON METAL2
 
 def assign_tracks(channel):
     spans = []
-    for net, found in pins.get(channel, {}).items():
-        xs = [x for x, _ in found] + ([trunks[net]["x"]] if net in trunks else [])
+    for net, xs in pins.get(channel, {}).items():
+        xs = xs + ([trunks[net]["x"]] if net in trunks else [])
         left, right = min(xs) - 200, max(xs) + 200
         if right - left < 1000:
             left, right = (left + right) // 2 - 500, (left + right) // 2 + 500
@@ -368,39 +393,68 @@ def assign_tracks(channel):
     return tracks
 
 
-y = 0
-for r, row in enumerate(rows):
-    row["bottom_tracks"], row["top_tracks"] = assign_tracks(2 * r), assign_tracks(2 * r + 1)
-    edge = -700
-    for track in row["bottom_tracks"]:
-        size = max(width_of(net) for _, _, net in track["nets"])
-        track["y"] = edge - size // 2
-        edge -= size + SPACE
-    row["tap_top"] = edge - 100
-    tap_height = 1000 if any(group["well"] for group in row["groups"]) else 600
-    row["low"] = row["tap_top"] - tap_height - 500
-    edge = row["height"] + 800
-    for track in row["top_tracks"]:
-        size = max(width_of(net) for _, _, net in track["nets"])
-        track["y"] = edge + size // 2
-        edge += size + SPACE
-    row["high"] = edge
-    row["base"] = y - row["low"]
-    y = row["base"] + row["high"] + ROW_GAP
-    for track in row["bottom_tracks"] + row["top_tracks"]:
-        track["y"] += row["base"]
+def stack_rows():
+    y = 0
+    for r, row in enumerate(rows):
+        row["bottom_tracks"], row["top_tracks"] = assign_tracks(2 * r), assign_tracks(2 * r + 1)
+        edge = -700
+        for track in row["bottom_tracks"]:
+            size = max(width_of(net) for _, _, net in track["nets"])
+            track["y"] = edge - size // 2
+            edge -= size + SPACE
+        row["tap_top"] = edge - 100
+        tap_height = 1000 if any(group["well"] for group in row["groups"]) else 600
+        row["low"] = row["tap_top"] - tap_height - 500
+        edge = row["height"] + 800
+        for track in row["top_tracks"]:
+            size = max(width_of(net) for _, _, net in track["nets"])
+            track["y"] = edge + size // 2
+            edge += size + SPACE
+        row["high"] = edge
+        row["base"] = y - row["low"]
+        y = row["base"] + row["high"] + ROW_GAP
+        for track in row["bottom_tracks"] + row["top_tracks"]:
+            track["y"] += row["base"]
+    found = {}
+    for r, row in enumerate(rows):
+        for channel, tracks in ((2 * r, row["bottom_tracks"]), (2 * r + 1, row["top_tracks"])):
+            for track in tracks:
+                for left, right, net in track["nets"]:
+                    found[channel, net] = (track["y"], left, right)
+    return found
+
+
+# Each side resistor's upper head goes to the first channel above it. Adding that pin can
+# only move the channels above further up, and the search settles in a pass or two.
+for attempt in range(10):
+    pins = collect_pins()
+    channels_of = {}
+    for channel, nets in pins.items():
+        for net in nets:
+            channels_of.setdefault(net, set()).add(channel)
+    trunks = place_trunks()
+    track_y = stack_rows()
+    lowest = {}
+    for (channel, net), (y_track, _, _) in track_y.items():
+        lowest[channel] = min(y_track, lowest.get(channel, y_track))
+    settled = True
+    for spec in SIDE:
+        spec["y"] = track_y[spec["lower"], spec["nets"][0]][0] - spec["heads"][0].y
+        reach = spec["y"] + spec["heads"][1].y + PAD
+        upper = min(channel for channel, y_track in lowest.items() if channel > spec["lower"] and y_track >= reach)
+        if spec["upper"] != upper or track_y.get((upper, spec["nets"][1]), (0,))[0] < reach:
+            spec["upper"], settled = upper, False
+    if settled:
+        break
+else:
+    raise RuntimeError("no channel above a side resistor settled")
 
 
 # DRAWING
 
-track_y = {}
-for r, row in enumerate(rows):
-    for channel, tracks in ((2 * r, row["bottom_tracks"]), (2 * r + 1, row["top_tracks"])):
-        for track in tracks:
-            for left, right, net in track["nets"]:
-                half = width_of(net) // 2
-                rect(METAL2, left, track["y"] - half, right, track["y"] + half)
-                track_y[channel, net] = (track["y"], left, right)
+for (channel, net), (y_track, left, right) in track_y.items():
+    half = width_of(net) // 2
+    rect(METAL2, left, y_track - half, right, y_track + half)
 
 
 def via1(x, y):
@@ -445,6 +499,15 @@ for r, row in enumerate(rows):
         x = group["x"] + STUB_X
         rect(METAL1, x - 80, tap_bottom + 300, x + 80, y_track + PAD // 2)
         via1(x, y_track)
+
+for spec in SIDE:
+    top.insert(pya.CellInstArray(spec["cell"].cell_index(), pya.Trans(spec["x"], spec["y"])))
+    x = spec["x"] + spec["heads"][0].x
+    low_head, high_head = (spec["y"] + head.y for head in spec["heads"])
+    via1(x, low_head)
+    y_track = track_y[spec["upper"], spec["nets"][1]][0]
+    rect(METAL1, x - 150, high_head, x + 150, y_track + PAD // 2)
+    via1(x, y_track)
 
 trunk_ends = {}
 for net, trunk in trunks.items():
