@@ -10,11 +10,13 @@ function:
 	signoff sim $(CONFIG) function --corner tt
 
 # What CI runs
-test:
+test: gds
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/cotar_core.toml
 	signoff run $(CONFIG)
 
-signoff:
+signoff: gds
+	signoff run signoff/cotar_core.toml
 	signoff run $(CONFIG)
 
 # Vds against Vdsat of every stack device at both swing ends, 1.08 V, -40 and 105 C
@@ -41,9 +43,10 @@ cascode:
 	  cd build/cascode && $(foreach corner,tt fast_hot,printf '$(CORNER_LINES)' $(CORNER_$(corner)) > corner.spice && \
 	  PDK=ihp-sg13g2 ngspice -b step_cascode.spice | sed -n 's/^\(input_cm_v\|casc[a-z0-9_]*\) *=/$(corner) \1 =/p' && ) true; } > runs/cascode.txt
 	cat runs/cascode.txt
-# Short benches of every block at the range crossings, no mismatch
-crossings:
-	$(PYTHON) scripts/crossings.py
+# Short benches of every block at the range crossings, no mismatch (JOBS runs at once)
+JOBS ?= 2
+crossings: gds
+	JOBS=$(JOBS) $(PYTHON) scripts/crossings.py
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec

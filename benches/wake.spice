@@ -26,7 +26,7 @@ vinn inn 0 {vcmi-0.125}
 xstage vsw 0 inp inn sump sumn outp outn vcmi vcmo phi1 phi2 stage
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
-.save v(outp) v(outn) v(vcmo) v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
+.save v(outp) v(outn) v(vcmo) v(sump) v(sumn) v(xdut.ready_b) v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcmfb.hold) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
 
 .control
 tran 50p 2u 0 50p
@@ -37,8 +37,25 @@ meas tran out_final find outd at=2u
 let cm_error_mv=1000*(cm_final-v(vcmo)[0])
 let final_error_pct=100*abs(out_final-0.5)
 print cm_error_mv final_error_pct
+
+* HELD CHARGE AND SEQUENCE
+meas tran sump_min min v(sump) from=300n to=2u
+meas tran sumn_min min v(sumn) from=300n to=2u
+meas tran sump_max max v(sump) from=300n to=2u
+meas tran sumn_max max v(sumn) from=300n to=2u
+let sum_min_v=sump_min
+if sumn_min < sump_min
+  let sum_min_v=sumn_min
+end
+let sum_max_v=sump_max
+if sumn_max > sump_max
+  let sum_max_v=sumn_max
+end
+meas tran ready_at when v(xdut.ready_b)=0.5 fall=1
+let ready_ns=1e9*ready_at-300
+print sum_min_v sum_max_v ready_ns
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt outd outc v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
+wrdata wake.txt outd outc v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcmfb.hold) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
 .endc
 .end

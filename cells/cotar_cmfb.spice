@@ -47,11 +47,15 @@ xsd slow slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 xso hold slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xsd
 
 * WAKE PRESET
-* hold is tied to mirror until the sources carry their current and for about 50 ns after,
-* while the cascodes come out of their clamps. The trim then starts at its operating point
-* and the integrator only removes a small residual.
-xrp ready_b preset vss rhigh w=0.5u l=28u b=0 ; 90 kohm
-xcp preset vss cap_cmim w=20u l=20u ; 0.6 pF, 55 ns with xrp
+* hold is tied to mirror until the sources carry their current and for about 110 ns after,
+* while the cascodes come out of their clamps and the common mode recovers on the fast path.
+* The trim then starts near its operating point and the integrator only removes a residual.
+xrp ready_b preset_rc vss rhigh w=0.5u l=28u b=0 ; 90 kohm
+xcp preset_rc vss cap_cmim w=28u l=28u ; 1.2 pF
+xd1n preset_b preset_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1p preset_b preset_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2n preset preset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2p preset preset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpr hold preset mirror vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L, passes 0.5 V at slow_cold
 
 * POWER-DOWN CLAMPS

@@ -4,7 +4,9 @@ Design review
 The plan was broken by reading it against the requirements, working concrete cases by
 hand. The table keeps each finding, its severity, the fix and the bench or run that covers
 it. Findings R1 to R10 came before any design work. C1 and C2 came from a second reading
-of the plan and were then checked against the first transistor circuit.
+of the plan and were then checked against the first transistor circuit. N1 to N9 came from
+measuring the first circuit at every corner and reading its netlists before the corners,
+mismatch and layout work.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +74,8 @@ of the plan and were then checked against the first transistor circuit.
    * - R9
      - Slow_cold. The large bias lines take 110 to 180 ns to wake at 8 uA per diode.
      - moderate
-     - Wake-assist pulse of about 50 ns from cotar_enable. The pulse is made, but
-       cotar_bias does not use it yet (open item wake_assist).
+     - Wake-assist pulse of about 50 ns from cotar_enable, which adds several times iref
+       into the master that sets vb_sink, the line every other bias line follows.
      - wake bench, which holds every bias line to 1% inside wake_ns
    * - R10
      - Slow_cold, 1.08 V. Minimum-length transmission gates passing 0.54 V sit below
@@ -98,3 +100,67 @@ of the plan and were then checked against the first transistor circuit.
        its own clocks with 10 ns gaps, and the function bench driven from the sequencer
        stays on the pending list.
      - pending, with the sequencer
+   * - N1
+     - Wake bench at slow_cold and slow_hot, 564 and 547 ns. The CMFB trim preset ended on
+       an RC long before the core was biased, and the integrator then unwound what the
+       unbiased core had put on it.
+     - serious
+     - The trim stays preset until the sources-ready signal and for about 110 ns after it,
+       and the assist pulse speeds vb_sink. The row is still missed (doc/failures.rst).
+     - wake row at every corner, with the settling time of each bias line, the trim node,
+       vcmfb, the common mode and the differential output, and ready_ns
+   * - N2
+     - Wake bench at fast_hot, first output 1.8% low. The sinks lead the sources, pull both
+       outputs to about 40 mV and push the summing nodes below ground.
+     - serious
+     - A sources-ready detector in cotar_enable (a source finger against 70% of its current
+       in a sink copy) holds both cascodes off through the auxiliary amplifiers' clamps
+       and keeps the outputs parked until the sources carry their current.
+     - project row wake_held_sample (final error at most 0.1%), with sum_min_v and
+       sum_max_v printed beside it
+   * - N3
+     - Ac bench at fast_hot, 80.47 dB, four of ten mismatch samples below 80 dB.
+     - serious
+     - The auxiliary cascode gate sits a fixed I.R above the reference follower, the
+       auxiliary mirror load is 12u/6u, and the PMOS cascodes are 0.4 um long. The sources'
+       and sinks' densities are unchanged.
+     - dc_gain and dc_gain_mismatch rows, the ac bench's rout_n_mohm and rout_p_mohm,
+       swing row at 1.08 V
+   * - N4
+     - Ss, 1.08 V, 105 C with bcs resistors. vref_n and vref_p carry iref through an rppd,
+       so they move 13 to 33 mV with the resistor corner.
+     - serious
+     - Not fixed yet (open item level_shift).
+     - ``make crossings``, recorded in runs/crossings.txt, case ss_bcs_low_hot
+   * - N5
+     - Boost bench once the core is extracted. Its sources sat across 5 ohm ideal wires,
+       which the flat extracted cell does not keep.
+     - serious
+     - Each cascode gate wire is a minimum rsil resistor with both nets labelled, in the
+       schematic and in the layout.
+     - boost rows in both configurations on the extracted core
+   * - N6
+     - Step bench once the core is extracted. It read xcn1 and xcn2 by device name.
+     - serious
+     - Row benches probe labelled nets only. The lowest cascode current moved to
+       ``make cascode``.
+     - every row measured on the extracted core in CI, runs/cascode.txt
+   * - N7
+     - Swing bench, exactly 1.0 Vpp at slow_hot and 1.2 Vpp where its sweep stopped.
+     - moderate
+     - The sweep runs to 1.8 Vpp in 10 mV steps with a finer last step, and the
+       common-mode error is read at the ends found.
+     - output_swing row at every corner
+   * - N8
+     - Function bench at tt, about 0.9 V jumps at the end of each phase 2 from
+       bench-made phases.
+     - moderate
+     - Not fixed yet. The fix is the sequencer, which is not built (open item
+       sequencer_phases).
+     - pending, with the sequencer
+   * - N9
+     - Step bench at tt and fast_hot. Gate leakage through the 1 Gohm feeds lifted the
+       input common mode to 0.30 and 0.41 V.
+     - moderate
+     - A common-mode servo holds the summing nodes at vcmi.
+     - step and loop benches, which print input_cm_v

@@ -154,3 +154,73 @@ and no gmin or source stepping found an operating point (the same deck solved at
 A supply ramp starts from a discharged chip, so the bench now begins its transient from
 0 V on every node (``uic``) and solves no operating point. The stage samples through the
 ramp, so its capacitors are charged before phase 2 as before.
+
+Gain at the hot corners, second round
+-------------------------------------
+
+The first circuit gave 80.5 dB at fast_hot and lost four of ten mismatch samples there. An
+operating-point listing at fast_hot showed the auxiliary cascode xk1 in cotar_auxn at 95 mV
+of Vds against 158 mV of saturation. Its gate followed vref_n up by one PMOS Vsg, while the
+cascode gate that it drives follows the NMOS threshold, so at fast_hot the two stacked
+devices under the output had 0.32 V between them and the tail. At slow_hot the same
+listing put the pair at the edge instead. Figures below are schematic, from private runs of
+the ac bench with no mismatch unless stated.
+
+#. A 15 um NMOS cascode, for a higher gate: 84.4 dB at fast_hot, but 80.1 dB at slow_hot and
+   0.95 Vpp of swing there. Not kept.
+#. The auxiliary cascode gate taken from the reference follower's output plus 5 uA through
+   28 kohm of rppd, so the pair keeps about 0.2 V of Vds at every corner: 82.2 dB at slow_hot.
+#. PMOS cascodes lengthened from 0.2 to 0.4 um (gm/gds from 39 to 68 at slow_hot): the PMOS
+   side rose from 21 to 36 Mohm, and slow_hot reached 82.6 dB.
+#. A longer auxiliary mirror load. At slow_hot the load set the gain (3.9 Mohm against 8 Mohm
+   of cascoded pair). 8u/4u gave 83.9 dB and 16u/8u 85.1 dB, but the mirror pole then pulled
+   the boost crossover from 27 to 15 MHz, below the main loop's, and settling at slow_hot
+   went from 46 to 70 ns. 12u/6u with the compensation device cut from 3u/3u to 1.5u/1.5u
+   gives 84.6 dB at slow_hot, a 30 MHz boost crossover and 51.5 ns of settling.
+
+A wider auxiliary pair (8u/2u, or 6u/1u) was tried for gm and cut the NMOS boost margin to
+35 and 46 degrees. The 15 um cascode was then taken back to 30 um, which returned the swing
+without losing gain. The worst mismatch sample is now 84.38 dB at slow_hot (``signoff sim``
+of the ac bench, ten samples at each corner).
+
+Wake from power-down, second round
+----------------------------------
+
+The first circuit woke in 564 ns at slow_cold and left the held sample 1.8% low at
+fast_hot. Each attempt below is schematic, from private runs of the wake bench at the four
+corners, as wake_ns from en.
+
+#. A sources-ready detector in cotar_enable holds both cascodes off through the auxiliary
+   amplifiers' clamps and keeps the outputs parked until a copy of a source finger carries
+   70% of its current. The CMFB trim stays preset until then. The held sample now keeps its
+   charge (final error 0.007 to 0.035%), but the wake took 445 to 643 ns. The auxn followers
+   and tails came up after ready, because vb_lsp and vb_auxn followed vb_src, and vb_auxn and
+   vb_lsn dipped to -0.2 V through the PMOS copies' cascode gate.
+#. The auxn tails and the auxp shifter sinks became copies of the sinks on vb_sink (vb_auxn
+   and vb_lsn are gone), the vb_lsp line current doubled, and the assist pulse adds about
+   40 uA into the master that sets vb_sink, the line that every other line follows. ready now
+   rises 30 to 60 ns after en, and the wake took 399 to 523 ns. At release the PMOS cascodes
+   conduct before the NMOS ones, the common mode jumps to 1.05 V, the trim integrator winds
+   up and the common mode needs 150 to 200 ns to come back into its 0.5 mV band.
+#. The trim preset held for a further 55 ns through an RC that let go slowly: 405 to 514 ns.
+   Held for 110 ns with a sharp edge: 326 to 452 ns.
+#. The NMOS cascodes released first, and the PMOS cascodes and the output park 20 to 40 ns
+   later (ready_b, then ready_p): 323 to 430 ns. The common mode is still last, because the
+   preset leaves the trim up to 70 mV of common mode away from its final value at slow_cold.
+
+Not kept: four times the current in the trim's difference legs for the first 110 ns
+(441 to 612 ns, because the legs' operating point moves with the current), and a 0.1 pF
+integrating capacitor with the slow RC preset (503 to 670 ns). The row stays on the pending
+list with its best figures. The next step is a preset that lands the trim within a few mV,
+or a trim that is not needed at the wake's output level.
+
+Input common mode in the step and loop benches
+----------------------------------------------
+
+Both benches held the summing nodes only through 1 Gohm from their DC servo. The input
+pair's gate leakage (about 50 pA at tt and 160 pA at fast_hot) flowed out through those
+resistors and lifted the input common mode to 0.30 V at tt and 0.41 V at fast_hot, instead
+of the 0.25 V that the stage's sum switches set. A lower feed resistance could not fix this
+without the step drifting out of its 0.1% band. The benches now carry a common-mode servo
+that lowers both drives until the summing nodes sit at vcmi, within 0.3 mV at every corner.
+settle_ns moved by at most 0.27 ns (fast_hot) and pm_deg by at most 0.24 degrees.

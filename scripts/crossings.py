@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -64,7 +65,7 @@ def simulate(crossing, rows):
     name = crossing[0]
     command = [
         "signoff", "sim", str(CONFIG), *BENCHES, "--corner", name, "--samples", "0",
-        "-j", "2", "--out", str(WORK / name),
+        "-j", os.environ.get("JOBS", "2"), "--out", str(WORK / name),
     ]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -121,7 +122,7 @@ def main():
     rows = applying_rows()
 
     record = [
-        f"# Written by make crossings (python3 scripts/crossings.py) from the schematic at commit {commit()}.",
+        f"# Written by make crossings (python3 scripts/crossings.py) from signoff/cotar.toml at commit {commit()}.",
         "# One line for each bench at each crossing: figures, then each locked row that applies there.",
     ]
     passed = True
