@@ -32,10 +32,11 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
 .control
 * RANGE
-* Each end grows from zero in 10 mV steps of differential output until the gain first drops
-* below 66 dB, and the last step is then halved three times. The sweep stops at 0.9 V each
-* way, far beyond what 1.08 V allows. Every vector is made before the first analysis, so it
-* stays in the constant plot and is seen from each new one.
+* Each end grows from zero in 20 mV steps of differential output until the gain first drops
+* below 66 dB, and the last step is then halved four times, to 1.25 mV. The sweep stops at
+* 0.9 V each way, far beyond what 1.08 V allows. Every step solves a new operating point,
+* which is what the run's time goes on. Every vector is made before the first analysis, so
+* it stays in the constant plot and is seen from each new one.
 let upper=0
 let lower=0
 let edge=0
@@ -43,7 +44,7 @@ let level=0
 let width=0
 foreach side 1 -1
   let edge=0
-  let level=0.01
+  let level=0.02
   while level < 0.905
     alter vtarget dc=$side*level
     ac lin 1 10 10
@@ -51,10 +52,10 @@ foreach side 1 -1
       break
     end
     let edge=level
-    let level=level+0.01
+    let level=level+0.02
   end
-  let width=0.01
-  repeat 3
+  let width=0.02
+  repeat 4
     let width=width/2
     alter vtarget dc=$side*(edge+width)
     ac lin 1 10 10

@@ -10,7 +10,7 @@ LIMITS = "signoff/cotar.limits.toml"
 WORK = Path("build/crossings")
 CONFIG = WORK / "crossings.toml"
 RECORD = Path("runs/crossings.txt")
-BENCHES = ["ac", "boost", "cmfb", "swing", "supply", "wake"]
+BENCHES = ["ac", "boost", "cmfb", "supply", "wake"]
 
 # CROSSINGS
 # name, process, vdd, temp, passives

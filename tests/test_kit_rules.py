@@ -1,10 +1,12 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+import command
+from command import failed, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "kit_rules.py"
@@ -36,29 +38,7 @@ def write(path, shapes):
 
 
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-    )
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
-def failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
-    return lines[0]
+    return command.run([sys.executable, str(SCRIPT)], *arguments)
 
 
 # A substrate tie at the origin, 1 um square

@@ -1,10 +1,12 @@
 import importlib.util
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import command
+from command import failed, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,29 +44,7 @@ BROKEN = {
 
 
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "measure", *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-    )
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
-def failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error: "), result.stderr
-    return lines[0]
+    return command.run([sys.executable, "-m", "measure"], *arguments)
 
 
 def signal(case, name):

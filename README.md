@@ -16,25 +16,45 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 ## Block diagram
 
 ```
- en ──► cotar_enable ──► on, off, assist ──► clamps and switches in every block
- iref ─► cotar_bias ──► vb_tail vb_src vb_sink vref_n vref_p vb_lsn vb_lsp vb_auxn vb_auxp
+ en ──► cotar_enable ──► on, off, assist_b, ready_b, ready_p ──► clamps, switches, output park
+ iref ─► cotar_bias ──► vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp
                               │
  inp ─┐                       ▼
       ├─► cotar_core: PMOS pair, NMOS sinks, NMOS and PMOS regulated cascodes ─┬─► outp
  inn ─┘      ├─ cotar_auxn ×2   PMOS followers + cascoded NMOS pair            └─► outn
              └─ cotar_auxp ×2   NMOS followers + PMOS pair
- outp, outn, vcmo ─► cotar_cmfb (DDA) ─► vcmfb (diode node) ─► share of the NMOS sinks
+ outp, outn, vcmo ─► cotar_cmfb (fast sense pair + slow trim) ─► vcmfb (diode node) ─► share of the NMOS sinks
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | cotar | cells/cotar.spice | top level, wiring only |
-| cotar_bias | cells/cotar_bias.spice | self-biased wide-swing masters, replicas for vref_n and vref_p, reference cut-off |
-| cotar_core | cells/cotar_core.spice | PMOS input pair, NMOS sinks (fixed part and CMFB share), regulated cascodes, PMOS sources |
+| cotar_bias | cells/cotar_bias.spice | self-biased wide-swing masters, replicas for vref_n and vref_p, reference cut-off, wake assist into the NMOS master |
+| cotar_core | cells/cotar_core.spice | PMOS input pair, NMOS sinks (fixed part and CMFB share), regulated cascodes with rsil gate links, PMOS sources |
 | cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode |
 | cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode |
-| cotar_cmfb | cells/cotar_cmfb.spice | differential-difference CMFB ending in a diode node |
-| cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, output park at vcmo in power-down, wake-assist pulse |
+| cotar_cmfb | cells/cotar_cmfb.spice | degenerated sense pair into the vcmfb diode, with a slow difference amplifier that trims it |
+| cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake-assist pulse |
+
+cotar_core is drawn with its four auxiliary amplifiers as one cell by layout/cotar_core.py,
+which places the kit's PCells and takes every size from the three netlists. The other blocks
+are schematic, with estimated wire loads.
+
+## Wake sequence
+
+In power-down every bias line is clamped, both cascodes of each side are held off through
+the auxiliary amplifiers' clamps, and the outputs are parked at vcmo, so the stage's held
+sample keeps its charge. When en rises:
+
+- The assist pulse adds several times iref into the master that sets vb_sink for about
+  50 ns. Every other bias line is pulled by a copy gated by vb_sink, so they follow it.
+- A copy of one source finger is compared with 70% of its current in a sink copy. Once the
+  sources carry their current, ready_b falls and releases the NMOS cascodes.
+- ready_p follows 20 to 40 ns later and releases the PMOS cascodes and the output park. The
+  auxiliary amplifier on the PMOS cascodes slews faster, and released together with the NMOS
+  side it drives the outputs to the upper rail.
+- The CMFB trim stays preset until about 110 ns after ready_b, while the common mode
+  recovers on the fast path, and then removes the residual.
 
 ## Pins
 
@@ -89,8 +109,11 @@ Two make targets serve day-to-day work:
 
 - `make function` runs the main job, the whole circuit woken from power-down in the gain-of-2
   stage at typical, and prints its figures.
-- `make test` runs what CI runs: the pytest cases of `measure/` and `signoff run` on
-  `signoff/cotar.toml`, whole.
+- `make test` runs what CI runs: it draws the core (`make gds`), runs the pytest cases of
+  `measure/` and `scripts/kit_rules.py`, and then `signoff run` on `signoff/cotar_core.toml`
+  and on `signoff/cotar.toml`, each whole.
+- `make gds`, `make drc` and `make layout-png` draw the core into `build/gds/`, run the kit's
+  DRC deck on it, and write doc/cotar_core.png.
 
 Longer records are make targets whose last output is kept in `runs/`:
 
@@ -99,7 +122,7 @@ Longer records are make targets whose last output is kept in `runs/`:
 | `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
 | `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
 | `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
-| `make crossings` | runs/crossings.txt | the ac, boost, cmfb, swing, supply and wake benches at the nine range crossings, with no mismatch, and each row that applies there |
+| `make crossings` | runs/crossings.txt | the shortest bench of each block (ac, boost, cmfb, supply and wake) at the nine range crossings, with no mismatch, and each row that applies there |
 | `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
 
 `scripts/crossings.py` adds the crossings to a configuration of its own in `build/crossings/`,
@@ -116,5 +139,15 @@ specification at every corner from the benches in `benches/`. Only a last line o
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
 in `signoff/pending`, which CI prints, with its reason and best figure.
 
+There are two configurations. `signoff/cotar.toml` holds every locked row and judges the
+whole amplifier, with cotar_core extracted from its drawn layout and the other blocks as
+schematics. `signoff/cotar_core.toml` judges the drawn core alone: DRC, LVS, a
+capacitance-only extraction, the NMOS boost margin at tt, slow_cold and fast_hot, and two
+kit rules that `scripts/kit_rules.py` measures on the GDS (the largest distance from N+
+outside a well to a substrate tie, and the smallest space beside a wide line on Metal1 to
+Metal5 and TopMetal2). Each configuration lists its planted faults, whose patches are in
+tests/faults/.
+
 The tools come from the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`,
-`signoff`, Tcl and Python 3. `.ci/run` builds a Python venv with pytest in `build/`.
+KLayout with the kit's PCells, `signoff`, Tcl and Python 3. `.ci/run` builds a Python venv
+with pytest and the klayout module in `build/`.
