@@ -8,7 +8,7 @@
 xsw rail off vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 30 uA at under 10 mV
 
 * LEVEL SHIFTERS
-xcs1 shs vb_lsp rail vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 9 uA puts the follower pole near 5x the boost crossover
+xcs1 shs vb_lsp rail vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 5 uA, sets the follower pole
 xcs2 casc vb_lsp rail vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matched to xcs1
 xfs vss src shs shs sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; weak inversion, own well, so the shift leaves the pair 0.3 V of Vds
 xfr vss vref_n shr shr sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to xfs

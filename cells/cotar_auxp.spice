@@ -8,7 +8,7 @@
 xsw rail on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 30 uA at under 10 mV
 
 * LEVEL SHIFTERS
-xcs1 shs vb_sink rail vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 uA, a copy of the sinks
+xcs1 shs vb_sink rail vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 2 to 3 uA, a copy of the sinks
 xcs2 shr vb_sink rail vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xcs1
 xfs vdd src shs vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, short L for the larger shift
 xfr vdd vref_p shr vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xfs

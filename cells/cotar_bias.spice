@@ -14,10 +14,10 @@ xn0c vb_sink vbnc vref_n vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps
 xn0 vref_n vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one sink finger at 10 uA
 
 * WAKE ASSIST
-* Every other line follows vb_sink, and iref alone would take about 150 ns to charge its 2 pF.
-* The pulse adds several times iref into the master for about 50 ns. Any overshoot is hidden,
-* because the cascodes are held off until the sources carry their current.
-xas vb_sink assist_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 40 uA
+* Every other line follows vb_sink, and iref alone settles it 200 to 290 ns after en.
+* The pulse adds current into the master for about 50 ns. Any overshoot is hidden, because
+* the cascodes are held off until the sources carry their current.
+xas vb_sink assist_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a 4u device delays ready at slow_cold
 
 * PMOS MASTER
 xm1 m1 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA copy of the master
