@@ -224,3 +224,15 @@ of the 0.25 V that the stage's sum switches set. A lower feed resistance could n
 without the step drifting out of its 0.1% band. The benches now carry a common-mode servo
 that lowers both drives until the summing nodes sit at vcmi, within 0.3 mV at every corner.
 settle_ns moved by at most 0.27 ns (fast_hot) and pm_deg by at most 0.24 degrees.
+
+Input-to-output coupling in the drawn core
+------------------------------------------
+
+The first CI run with the core extracted gave a function error of 0.077% at tt (0.0073% on
+the schematic), and every conversion came out about 0.15% large. The extracted netlist
+held 2.35 fF from outp to inp and 1.21 fF from outp to inn, because the layout script
+placed the Metal3 trunks of an input and an output side by side over the cell's height.
+Coupling from an output to the input of its own side adds positive feedback, so the net
+1.3 fF raised the stage gain. The script now keeps every input trunk 3 um from every output
+trunk. The four couplings are 0.06 to 0.36 fF and nearly balanced, and the function error
+at tt is 0.022% (``signoff sim`` of the function bench, core extracted).

@@ -25,6 +25,7 @@ STUB_X = 800
 ROW_GAP = 1000
 SIDE_GAP = 2000
 SPACE = 400                 # between tracks and between trunks
+FAR = 3000                  # between an input trunk and an output trunk
 NARROW, MAIN_WIDTH, RAIL_WIDTH = 300, 500, 1000
 PAD = 310                   # Metal1 landing under Via1
 CUT = 190
@@ -352,6 +353,11 @@ def collect_pins():
 
 
 # TRUNKS ON METAL3
+# An input trunk beside an output trunk couples about 2 fF over the cell's height, which
+# adds to Cf on one side only and raises the stage gain by 0.15%, so they are kept apart.
+
+APART = {frozenset((a, b)) for a in ("inp", "inn") for b in ("outp", "outn")}
+
 
 def place_trunks():
     placed_trunks = {}
@@ -363,6 +369,7 @@ def place_trunks():
         for step in range(4000):
             x = wanted + (step + 1) // 2 * 50 * (1 if step % 2 else -1)
             if all(abs(x - other["x"]) >= (width_of(net) + width_of(name)) // 2 + SPACE
+                   + FAR * (frozenset((net, name)) in APART)
                    for name, other in placed_trunks.items()
                    if other["span"][0] <= span[1] and span[0] <= other["span"][1]):
                 break
