@@ -54,10 +54,10 @@ plots:
 	[ -x build/plotvenv/bin/python ] || /usr/bin/python3 -m venv build/plotvenv
 	build/plotvenv/bin/pip install --quiet matplotlib
 	build/plotvenv/bin/python -m measure.plot doc/wake.png --start 300e-9 --ylabel "outp - outn (V)" \
-		--title "Wake from power-down, 0.25 V held (schematic, signoff run)" \
+		--title "Wake from power-down, 0.25 V held (core extracted, signoff run)" \
 		$(foreach corner,tt slow_cold slow_hot fast_hot,$(RUN)/wake/$(corner)/wake.txt:outd:$(corner))
 	build/plotvenv/bin/python -m measure.plot doc/function.png --stop 2.69e-6 --ylabel "outp - outn (V)" \
-		--title "Six conversions after wake at typical (schematic, signoff run)" \
+		--title "Six conversions after wake at typical (core extracted, signoff run)" \
 		$(RUN)/function/tt/function.txt:outd:tt
 
 # Layout of the core with its four auxiliary amplifiers, sized from the netlists

@@ -208,6 +208,10 @@ corners, as wake_ns from en.
    later (ready_b, then ready_p): 323 to 430 ns. The common mode is still last, because the
    preset leaves the trim up to 70 mV of common mode away from its final value at slow_cold.
 
+On the CI run at commit 2256e94, with the core extracted, the wake takes 321.5 ns at tt,
+426.1 ns at slow_cold, 388.2 ns at slow_hot and 389.0 ns at fast_hot, and the first output
+is within 0.056% of twice the held input at every corner.
+
 Not kept: four times the current in the trim's difference legs for the first 110 ns
 (441 to 612 ns, because the legs' operating point moves with the current), and a 0.1 pF
 integrating capacitor with the slow RC preset (503 to 670 ns). The row stays on the pending

@@ -69,39 +69,69 @@ sample keeps its charge. When en rises:
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/cotar.toml` made by `.ci/run` on a clean clone at commit 5844f29, at
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 2256e94, at
 the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
-fast_hot). Only the rows marked met are met; the others are on `signoff/pending`.
+fast_hot). In `signoff/cotar.toml` cotar_core is extracted from its drawn layout
+(capacitance only) and cotar_bias, cotar_cmfb and cotar_enable are schematics with
+estimated wire loads, so every row there is labelled "core extracted". signoff prints these
+rows as "on the schematic", because part of the circuit is not drawn. Only the rows marked
+met are met; the others are on `signoff/pending`.
 
-| Row | Limit | Worst (corner) | Best | Status |
+| Row | Limit | Worst (corner) | Best | Label | Status |
+|---|---|---|---|---|---|
+| dc_gain | at least 80 dB | 84.66 dB (slow_hot) | 90.94 dB (tt) | core extracted | met |
+| dc_gain_typical (stretch) | at least 90 dB | 90.94 dB (tt) | | core extracted | met |
+| dc_gain_mismatch, 10 fixed-seed samples per corner | at least 80 dB | 84.21 dB (slow_hot, sample 5) | 91.28 dB | core extracted | met |
+| phase_margin | at least 55 deg | 94.6 deg (slow_hot) | 97.8 deg (fast_hot) | core extracted | met |
+| settling, 0.5 V step to 0.1% | at most 150 ns | 64.7 ns (fast_hot) | 35.2 ns | core extracted | met |
+| output_swing at 1.08 V | at least 1.0 Vpp | 1.055 Vpp (slow_hot) | 1.3125 Vpp | core extracted | met |
+| wake, from en to 0.1% with bias and CMFB | at most 400 ns | 426.1 ns (slow_cold) | 321.5 ns (tt) | core extracted | missed at slow_cold |
+| wake_held_sample (project row) | at most 0.1% | 0.056% (slow_hot) | 0.048% | core extracted | met |
+| supply_current | at most 1000 uA | 485.7 uA (tt) | | core extracted | met |
+| sleep_current | at most 1 uA | 0.433 uA (fast_hot) | | core extracted | met |
+| offset_sigma (stretch), 30 samples | at most 2 mV | 0.958 mV (tt) | | core extracted | met |
+| function_typical | at most 0.1% | 0.0219% (tt) | | core extracted | met |
+| function | at most 0.1% | 0.0388% (fast_hot) | 0.0156% | core extracted | met |
+| boost_n_stability | at least 50 deg | 64.4 deg (slow_cold) | 67.4 deg | core extracted | met |
+| boost_p_stability | at least 50 deg | 59.6 deg (slow_cold) | 64.3 deg | core extracted | met |
+| cmfb_stability, at 0 and 0.25 V per side | at least 50 deg | 55.6 deg (fast_hot) | 84.6 deg | core extracted | met |
+| startup, 1 us supply ramp | at most 1000 ns | 353.0 ns (slow_cold) | 156.7 ns | core extracted | met |
+| model_settling, logic and flow rows | | | | | not built: no model, sequencer or flow yet |
+
+The same run judged `signoff/cotar_core.toml`, the drawn core alone at tt, slow_cold and
+fast_hot: DRC and LVS clean, and SIGNOFF PASS.
+
+| Row of the drawn core | Limit | Figure | Label |
+|---|---|---|---|
+| boost_n_margin | at least 50 deg | 64.4 deg (slow_cold), 67.4 deg best | extracted |
+| latchup_tie_distance (LU.b) | at most 20 um | 15.8 um | drawn GDS |
+| wide_metal_spacing | at least 0 um | 0.16 um | drawn GDS |
+| area, reported | not bound | 116.06 um x 171.53 um, 19,908 um2 | drawn GDS |
+
+Figures the benches print beside the rows, from the same run:
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| dc_gain | at least 80 dB | 80.47 dB (fast_hot) | 86.64 dB (tt) | met |
-| dc_gain_typical (stretch) | at least 90 dB | 86.64 dB (tt) | | missed |
-| dc_gain_mismatch, 10 fixed-seed samples per corner | at least 80 dB | 79.36 dB (fast_hot, sample 6) | 87.37 dB | missed: 4 of 40 samples, all at fast_hot |
-| phase_margin | at least 55 deg | 95.4 deg (slow_hot) | 99.7 deg (fast_hot) | met |
-| settling, 0.5 V step to 0.1% | at most 150 ns | 46.2 ns (slow_hot) | 31.9 ns (slow_cold) | met |
-| output_swing at 1.08 V | at least 1.0 Vpp | 1.0 Vpp (slow_hot) | 1.2 Vpp (tt, slow_cold) | met |
-| wake, from en to 0.1% with bias and CMFB | at most 400 ns | 564 ns (slow_cold) | 374 ns (fast_hot) | missed at slow_cold (564 ns) and slow_hot (547 ns) |
-| supply_current | at most 1000 uA | 507.5 uA (tt) | | met |
-| sleep_current | at most 1 uA | 0.46 uA (fast_hot) | | met |
-| offset_sigma (stretch), 30 samples | at most 2 mV | 1.04 mV (tt) | | met |
-| function_typical | at most 0.1% | 0.0115% (tt) | | met |
-| function | at most 0.1% | 0.0325% (slow_hot) | 0.0115% (tt) | met |
-| boost_n_stability | at least 50 deg | 56.7 deg (slow_cold) | 64.7 deg (fast_hot) | met |
-| boost_p_stability | at least 50 deg | 59.7 deg (slow_cold) | 64.1 deg (slow_hot) | met |
-| cmfb_stability, at 0 and 0.25 V per side | at least 50 deg | 55.0 deg (fast_hot) | 85.8 deg (slow_cold) | met |
-| startup, 1 us supply ramp | at most 1000 ns | 367 ns (slow_cold) | 150 ns (tt) | met |
-| model_settling, logic and flow rows | | | | not built: no model, sequencer or flow yet |
+| rout_n_mohm, NMOS side | 39.5 | 44.2 | 21.9 | 17.5 |
+| rout_p_mohm, PMOS side | 49.7 | 28.8 | 33.1 | 54.8 |
+| input_cm_v in the step bench | 0.2501 | 0.2500 | 0.2500 | 0.2502 |
+| wake ready_ns, sources ready after en | 38.4 | 64.6 | 49.3 | 30.2 |
+| wake sum_min_v, lowest summing node | 0.105 | -0.041 | 0.120 | 0.083 |
+| swing cm_error at the ends found, mV | -15.8 | -31.7 | -11.2 | -10.8 |
 
-The wake plot shows the differential output of the wake bench at each corner; the fast_hot
-curve settles 1.8% low because the held sample loses charge during the wake (item
-wake_charge). The function plot shows the six conversions of the function bench at tt, up
-to the end of the last phase 2.
+The lowest cascode current during the step is in runs/cascode.txt (schematic), and the
+crossings of the supply and temperature ranges are in runs/crossings.txt. CI took 20 min
+28 s on 8 cores for that run.
+
+The wake plot shows the differential output of the wake bench at each corner, and the
+function plot the six conversions of the function bench at tt, up to the end of the last
+phase 2. The layout picture is the drawn core.
 
 ![Wake from power-down](doc/wake.png)
 
 ![Six conversions at typical](doc/function.png)
+
+![The drawn core](doc/cotar_core.png)
 
 ## Running it
 
@@ -129,7 +159,7 @@ Longer records are make targets whose last output is kept in `runs/`:
 which includes `signoff/cotar.toml`, so CI never runs them. The target fails when a row is
 missed or a bench gives no figures, and the record is kept either way.
 
-runs/step_tolerance.txt holds the step bench at typical with reltol and the maximum step
+runs/step_tolerance.txt holds the first circuit's step bench at typical with reltol and the maximum step
 both halved, which moved settle_ns by 0.001 ns.
 
 ## Sign-off
