@@ -47,6 +47,10 @@ ac dec 10 1 1g
 let gain_db=db(v(outp)-v(outn))
 meas ac dc_gain_db find gain_db at=10
 meas ac unity_hz when gain_db=0
+let phase_deg=180/pi*cph(v(outp)-v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain_db phase_deg
 
 * OUTPUT RESISTANCE OF EACH SIDE
 * A test current leaves the outp side only through the fold node's conductance to ground

@@ -42,12 +42,18 @@ let lower=0
 let edge=0
 let level=0
 let width=0
+let point_level=0
+let point_gain=0
+echo "level_v gain_db" > swing_curve.txt
 foreach side 1 -1
   let edge=0
   let level=0.02
   while level < 0.905
     alter vtarget dc=$side*level
     ac lin 1 10 10
+    let point_level=$side*level
+    let point_gain=db(v(outp)-v(outn))
+    echo "$&point_level $&point_gain" >> swing_curve.txt
     if db(v(outp)-v(outn)) < 66
       break
     end

@@ -24,7 +24,7 @@ def parse(field, where):
     return value
 
 
-def read(path):
+def read(path, scale="time", ordered=True):
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -46,8 +46,8 @@ def read(path):
     where = f"{path}:{header_number}"
     if all(NUMBER.fullmatch(name) or NON_FINITE.fullmatch(name) for name in names):
         raise WaveformError(f"{where}: no header line (wrdata needs 'set wr_vecnames')")
-    if names[0] != "time":
-        raise WaveformError(f"{where}: first column is '{names[0]}', expected 'time'")
+    if names[0] != scale:
+        raise WaveformError(f"{where}: first column is '{names[0]}', expected '{scale}'")
     seen = set()
     for name in names:
         if name in seen:
@@ -63,15 +63,15 @@ def read(path):
         for name, field in zip(names, fields):
             columns[name].append(parse(field, where))
 
-    # TIME SCALE
-    time = columns["time"]
-    if len(time) < 2:
-        raise WaveformError(f"{path}: {count(len(time), 'data row')}, at least 2 are needed")
-    for index in range(1, len(time)):
-        if time[index] <= time[index - 1]:
+    # SCALE
+    axis = columns[scale]
+    if len(axis) < 2:
+        raise WaveformError(f"{path}: {count(len(axis), 'data row')}, at least 2 are needed")
+    for index in range(1, len(axis) if ordered else 1):
+        if axis[index] <= axis[index - 1]:
             number = lines[index + 1][0]
             raise WaveformError(
-                f"{path}:{number}: time {time[index]:.8g} s does not increase "
-                f"from {time[index - 1]:.8g} s"
+                f"{path}:{number}: {scale} {axis[index]:.8g} does not increase "
+                f"from {axis[index - 1]:.8g}"
             )
     return columns

@@ -76,6 +76,18 @@ def test_read_rejects_broken_file(case):
         read(CASES / case)
 
 
+def test_read_takes_other_scale_in_any_order(tmp_path):
+    path = tmp_path / "swing_curve.txt"
+    path.write_text("level_v gain_db\n0.02 88.7\n0.04 88.6\n-0.02 88.5\n")
+    curve = read(path, scale="level_v", ordered=False)
+    assert curve["level_v"] == [0.02, 0.04, -0.02]
+    assert curve["gain_db"][2] == 88.5
+    with pytest.raises(WaveformError, match="does not increase"):
+        read(path, scale="level_v")
+    with pytest.raises(WaveformError, match="expected 'frequency'"):
+        read(path, scale="frequency", ordered=False)
+
+
 def test_read_rejects_missing_file(tmp_path):
     with pytest.raises(WaveformError, match="cannot read"):
         read(tmp_path / "absent.txt")
