@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom ron cascode crossings plots gds layout-png drc clean
+.PHONY: all function test signoff headroom ron cascode crossings plots gds layout-png drc logic flow clean
 
 all: function
 
@@ -76,6 +76,14 @@ layout-png: build/gds/cotar_core.gds
 drc: build/gds/cotar_core.gds
 	rm -rf build/drc
 	$(PYTHON) $(DRC_DECK) --path=build/gds/cotar_core.gds --topcell=cotar_core --run_dir=build/drc --mp=1 --no_density
+
+# Sequencer bench and reset test in Icarus
+logic:
+	sh tests/logic/run.sh
+
+# Sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
 
 clean:
 	rm -rf build
