@@ -28,4 +28,4 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export OR_SEED = 1
 
 # Decap cells break Metal1 spacing next to some cells, so only fill cells are placed.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
