@@ -107,7 +107,14 @@ module cotar_seq #(
           end
         end
 
-        default: state <= IDLE;
+        // An unused state code powers down with every switch open
+        default: begin
+          en            <= 1'b0;
+          sample_top    <= 1'b0;
+          sample_bottom <= 1'b0;
+          amplify       <= 1'b0;
+          state         <= IDLE;
+        end
       endcase
     end
   end

@@ -100,5 +100,5 @@ foreach corner {slow fast} {
   puts "hold_slack_${corner}_ns = $figure(hold_slack,$corner)"
 }
 puts "route_violations = $violations"
-puts "Least non-overlap of the phase outputs: $figure(nonoverlap,slow) ns at the slow corner,\
-  $figure(nonoverlap,fast) ns at the fast corner."
+puts "nonoverlap_slow_ns = $figure(nonoverlap,slow)"
+puts "nonoverlap_fast_ns = $figure(nonoverlap,fast)"
