@@ -37,6 +37,9 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 * 0.9 V each way, far beyond what 1.08 V allows. Every step solves a new operating point,
 * which is what the run's time goes on. Every vector is made before the first analysis, so
 * it stays in the constant plot and is seen from each new one.
+* A failed operating point falls back to a transient one, which leaves the 1 F servo where it
+* started and gives a low gain at a wrong level. Each point that stops or moves an end is
+* therefore solved again and checked against its target, and the run stops if it is missed.
 let upper=0
 let lower=0
 let edge=0
@@ -44,6 +47,7 @@ let level=0
 let width=0
 let point_level=0
 let point_gain=0
+let point_error=0
 echo "level_v gain_db" > swing_curve.txt
 foreach side 1 -1
   let edge=0
@@ -54,7 +58,13 @@ foreach side 1 -1
     let point_level=$side*level
     let point_gain=db(v(outp)-v(outn))
     echo "$&point_level $&point_gain" >> swing_curve.txt
-    if db(v(outp)-v(outn)) < 66
+    if point_gain < 66
+      op
+      let point_error=abs(v(outp)-v(outn)-point_level)
+      if point_error > 1e-3
+        echo "error: no operating point at $&point_level V of output, the servo misses by $&point_error V"
+        quit 1
+      end
       break
     end
     let edge=level
@@ -63,9 +73,17 @@ foreach side 1 -1
   let width=0.02
   repeat 4
     let width=width/2
-    alter vtarget dc=$side*(edge+width)
+    let point_level=$side*(edge+width)
+    alter vtarget dc=point_level
     ac lin 1 10 10
-    if db(v(outp)-v(outn)) > 66
+    let point_gain=db(v(outp)-v(outn))
+    op
+    let point_error=abs(v(outp)-v(outn)-point_level)
+    if point_error > 1e-3
+      echo "error: no operating point at $&point_level V of output, the servo misses by $&point_error V"
+      quit 1
+    end
+    if point_gain > 66
       let edge=edge+width
     end
   end
@@ -81,10 +99,18 @@ print swing_vpp upper lower
 * COMMON-MODE ERROR AT THE ENDS
 alter vtarget dc=upper
 op
+if abs(v(outp)-v(outn)-upper) > 1e-3
+  echo "error: no operating point at the upper end"
+  quit 1
+end
 let cm_error_high_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
 print cm_error_high_mv
 alter vtarget dc=-lower
 op
+if abs(v(outp)-v(outn)+lower) > 1e-3
+  echo "error: no operating point at the lower end"
+  quit 1
+end
 let cm_error_low_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
 print cm_error_low_mv
 .endc

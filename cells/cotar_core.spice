@@ -15,8 +15,8 @@ xsc1 foldn vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88
 xsc2 foldp vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xsc1
 
 * NMOS REGULATED CASCODES
-xcn1 outn gaten foldn vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; 100 uA, wide for the low swing end
-xcn2 outp gatep foldp vss sg13_lv_nmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; matched to xcn1
+xcn1 outn gaten foldn vss sg13_lv_nmos w=22u l=0.5u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 100 uA, narrow enough that its gate leaves the auxn stack room at fs, 1.08 V, 105 C
+xcn2 outp gatep foldp vss sg13_lv_nmos w=22u l=0.5u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; matched to xcn1
 xan1 vdd vss foldn driven vref_n vb_lsp vb_sink off ready_b cotar_auxn
 xan2 vdd vss foldp drivep vref_n vb_lsp vb_sink off ready_b cotar_auxn
 
