@@ -39,7 +39,8 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 * it stays in the constant plot and is seen from each new one.
 * A failed operating point falls back to a transient one, which leaves the 1 F servo where it
 * started and gives a low gain at a wrong level. Each point that stops or moves an end is
-* therefore solved again and checked against its target, and the run stops if it is missed.
+* therefore solved again, and the run stops unless the servo's hold node equals its error
+* node, as it must at DC.
 let upper=0
 let lower=0
 let edge=0
@@ -60,9 +61,9 @@ foreach side 1 -1
     echo "$&point_level $&point_gain" >> swing_curve.txt
     if point_gain < 66
       op
-      let point_error=abs(v(outp)-v(outn)-point_level)
+      let point_error=abs(v(hold)-v(err))
       if point_error > 1e-3
-        echo "error: no operating point at $&point_level V of output, the servo misses by $&point_error V"
+        echo "error: no operating point at $&point_level V of output, the servo is $&point_error V off its DC solution"
         quit 1
       end
       break
@@ -78,9 +79,9 @@ foreach side 1 -1
     ac lin 1 10 10
     let point_gain=db(v(outp)-v(outn))
     op
-    let point_error=abs(v(outp)-v(outn)-point_level)
+    let point_error=abs(v(hold)-v(err))
     if point_error > 1e-3
-      echo "error: no operating point at $&point_level V of output, the servo misses by $&point_error V"
+      echo "error: no operating point at $&point_level V of output, the servo is $&point_error V off its DC solution"
       quit 1
     end
     if point_gain > 66
@@ -99,7 +100,7 @@ print swing_vpp upper lower
 * COMMON-MODE ERROR AT THE ENDS
 alter vtarget dc=upper
 op
-if abs(v(outp)-v(outn)-upper) > 1e-3
+if abs(v(hold)-v(err)) > 1e-3
   echo "error: no operating point at the upper end"
   quit 1
 end
@@ -107,7 +108,7 @@ let cm_error_high_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
 print cm_error_high_mv
 alter vtarget dc=-lower
 op
-if abs(v(outp)-v(outn)+lower) > 1e-3
+if abs(v(hold)-v(err)) > 1e-3
   echo "error: no operating point at the lower end"
   quit 1
 end

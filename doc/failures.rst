@@ -240,3 +240,37 @@ Coupling from an output to the input of its own side adds positive feedback, so 
 1.3 fF raised the stage gain. The script now keeps every input trunk 3 um from every output
 trunk. The four couplings are 0.06 to 0.36 fF and nearly balanced, and the function error
 at tt is 0.022% (``signoff sim`` of the function bench, core extracted).
+
+Gain at fs, 1.08 V, 105 C
+-------------------------
+
+The crossings run gave 78.2 dB at fs, 1.08 V, 105 C (rout_n 7.7 Mohm). An operating point
+there (schematic) put the auxn cascode xk1 in triode (93 mV of Vds against 157 mV) and its
+pair xp1 at its edge (187 mV against 194 mV). The NMOS cascode gate, which is the auxn
+output, sits at foldn plus the cascode's Vgs, only 0.48 V with a fast NMOS at 105 C, and the
+auxn tail, pair and cascode need about 0.53 V under it. Attempts, each at fs 1.08 V 105 C
+and at the four corners (ac bench, schematic, no mismatch):
+
+- NMOS cascodes at 0.3 um instead of 0.5 um, for a higher threshold: 77.1 dB. The gate
+  rose less than the cascode's output resistance fell.
+- auxn pair at 6u/2u instead of 3u/2u: 73.7 dB. The pair's lower Vgs lifts its tail, so its
+  own Vds shrinks by as much as its saturation voltage does.
+- NMOS cascodes at 15 um instead of 30 um, for a higher gate: 84.1 dB, but the swing at
+  slow_hot fell to 0.97 Vpp against the 1.0 Vpp row.
+- NMOS cascodes at 22 um: 81.0 dB at the crossing, 84.8 dB at slow_hot and 86.8 dB at
+  fast_hot, with 1.0275 Vpp of swing at slow_hot (schematic and extracted alike). This is
+  the landed size. It moves 28 mV of swing margin into the auxn stack.
+
+Operating points of the swing bench at slow_cold
+------------------------------------------------
+
+On the schematic at slow_cold the swing bench gave 0.31 Vpp with 30 um cascodes and 0.12 Vpp
+with 22 um ones, while the extracted core gave 1.3 Vpp. The gain read 90 dB up to 40 mV of
+output and then dropped to 37 dB. The operating point at that level had failed, and
+ngspice's fallback, a transient from zero, left the 1 F servo capacitor where it started, at
+0.69 V of output instead of 0.06 V. Retrying with more iterations or gmin steps failed as
+well, and DC sweeps from the last level failed at the same points. The bench now solves
+each point that ends the range or moves an end again, checks it against its target, and
+stops with an error if it is missed, so such a run reports no figure instead of a low one.
+The extracted core converges at every corner. The schematic at slow_cold does not, and the
+cause in the circuit is not known.
