@@ -38,9 +38,10 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 * which is what the run's time goes on. Every vector is made before the first analysis, so
 * it stays in the constant plot and is seen from each new one.
 * A failed operating point falls back to a transient one, which leaves the 1 F servo where it
-* started and gives a low gain at a wrong level. Each point that stops or moves an end is
-* therefore solved again, and the run stops unless the servo's hold node equals its error
-* node, as it must at DC.
+* started, at a wrong level with any gain. Each level is therefore solved first and kept
+* only if the servo's hold node equals its error node, as it must at DC. A level with no
+* solution counts as below 66 dB, so the figure is the range proven on solved points, and
+* unsolved_points tells how many levels were refused.
 let upper=0
 let lower=0
 let edge=0
@@ -48,24 +49,23 @@ let level=0
 let width=0
 let point_level=0
 let point_gain=0
-let point_error=0
+let unsolved_points=0
 echo "level_v gain_db" > swing_curve.txt
 foreach side 1 -1
   let edge=0
   let level=0.02
   while level < 0.905
-    alter vtarget dc=$side*level
-    ac lin 1 10 10
     let point_level=$side*level
+    alter vtarget dc=point_level
+    op
+    if abs(v(hold)-v(err)) > 1e-3
+      let unsolved_points=unsolved_points+1
+      break
+    end
+    ac lin 1 10 10
     let point_gain=db(v(outp)-v(outn))
     echo "$&point_level $&point_gain" >> swing_curve.txt
     if point_gain < 66
-      op
-      let point_error=abs(v(hold)-v(err))
-      if point_error > 1e-3
-        echo "error: no operating point at $&point_level V of output, the servo is $&point_error V off its DC solution"
-        quit 1
-      end
       break
     end
     let edge=level
@@ -76,16 +76,14 @@ foreach side 1 -1
     let width=width/2
     let point_level=$side*(edge+width)
     alter vtarget dc=point_level
-    ac lin 1 10 10
-    let point_gain=db(v(outp)-v(outn))
     op
-    let point_error=abs(v(hold)-v(err))
-    if point_error > 1e-3
-      echo "error: no operating point at $&point_level V of output, the servo is $&point_error V off its DC solution"
-      quit 1
-    end
-    if point_gain > 66
-      let edge=edge+width
+    if abs(v(hold)-v(err)) > 1e-3
+      let unsolved_points=unsolved_points+1
+    else
+      ac lin 1 10 10
+      if db(v(outp)-v(outn)) > 66
+        let edge=edge+width
+      end
     end
   end
   if $side > 0
@@ -95,7 +93,7 @@ foreach side 1 -1
   end
 end
 let swing_vpp=upper+lower
-print swing_vpp upper lower
+print swing_vpp upper lower unsolved_points
 
 * COMMON-MODE ERROR AT THE ENDS
 alter vtarget dc=upper

@@ -261,16 +261,19 @@ and at the four corners (ac bench, schematic, no mismatch):
   fast_hot, with 1.0275 Vpp of swing at slow_hot (schematic and extracted alike). This is
   the landed size. It moves 28 mV of swing margin into the auxn stack.
 
-Operating points of the swing bench at slow_cold
-------------------------------------------------
+Operating points of the swing bench
+-----------------------------------
 
 On the schematic at slow_cold the swing bench gave 0.31 Vpp with 30 um cascodes and 0.12 Vpp
 with 22 um ones, while the extracted core gave 1.3 Vpp. The gain read 90 dB up to 40 mV of
 output and then dropped to 37 dB. The operating point at that level had failed, and
 ngspice's fallback, a transient from zero, left the 1 F servo capacitor where it started, at
 0.69 V of output instead of 0.06 V. Retrying with more iterations or gmin steps failed as
-well, and DC sweeps from the last level failed at the same points. The bench now solves
-each point that ends the range or moves an end again, checks it against its target, and
-stops with an error if it is missed, so such a run reports no figure instead of a low one.
-The extracted core converges at every corner. The schematic at slow_cold does not, and the
-cause in the circuit is not known.
+well, and DC sweeps from the last level failed at the same points. The extracted core at tt
+failed the same way at 0.6 V of output, the level where its range ended.
+
+A failed point reads as a low gain only by chance. The bench now solves each level's
+operating point first, and keeps the level only if the servo's hold node equals its error
+node, as it must at DC. A level with no solution counts as below 66 dB, so the figure is the
+range proven on solved points, and the bench prints how many levels it refused
+(unsolved_points). The cause in the circuit is not known.
