@@ -43,6 +43,7 @@ cascode:
 	  cd build/cascode && $(foreach corner,tt fast_hot,printf '$(CORNER_LINES)' $(CORNER_$(corner)) > corner.spice && \
 	  PDK=ihp-sg13g2 ngspice -b step_cascode.spice | sed -n 's/^\(input_cm_v\|casc[a-z0-9_]*\) *=/$(corner) \1 =/p' && ) true; } > runs/cascode.txt
 	cat runs/cascode.txt
+
 # Short benches of every block at the range crossings, no mismatch (JOBS runs at once)
 JOBS ?= 2
 crossings: gds
@@ -50,12 +51,24 @@ crossings: gds
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec
+CORNERS := tt slow_cold slow_hot fast_hot
 plots:
 	[ -x build/plotvenv/bin/python ] || /usr/bin/python3 -m venv build/plotvenv
 	build/plotvenv/bin/pip install --quiet matplotlib
+	build/plotvenv/bin/python -m measure.plot doc/open_loop.png --x frequency --xlabel Hz --log \
+		--ylabel "gain (dB)" --rlabel "phase (deg), dashed" \
+		--title "Open-loop gain and phase in the stage load (core extracted, signoff run)" \
+		$(foreach corner,tt slow_hot,$(RUN)/ac/$(corner)/ac.txt:gain_db:$(corner)) \
+		$(foreach corner,tt slow_hot,--right $(RUN)/ac/$(corner)/ac.txt:phase_deg:$(corner))
+	build/plotvenv/bin/python -m measure.plot doc/step.png --start 500e-9 --ylabel "outp - outn (V)" \
+		--title "0.5 V step in phase 2 (core extracted, signoff run)" \
+		$(foreach corner,$(CORNERS),$(RUN)/step/$(corner)/step.txt:outd:$(corner))
 	build/plotvenv/bin/python -m measure.plot doc/wake.png --start 300e-9 --ylabel "outp - outn (V)" \
 		--title "Wake from power-down, 0.25 V held (core extracted, signoff run)" \
-		$(foreach corner,tt slow_cold slow_hot fast_hot,$(RUN)/wake/$(corner)/wake.txt:outd:$(corner))
+		$(foreach corner,$(CORNERS),$(RUN)/wake/$(corner)/wake.txt:outd:$(corner))
+	build/plotvenv/bin/python -m measure.plot doc/swing.png --x level_v --xlabel "outp - outn (V)" \
+		--ylabel "incremental gain (dB)" --title "Gain against output level at 1.08 V (core extracted, signoff run)" \
+		$(foreach corner,$(CORNERS),$(RUN)/swing/$(corner)_vdd_1.08/swing_curve.txt:gain_db:$(corner))
 	build/plotvenv/bin/python -m measure.plot doc/function.png --stop 2.69e-6 --ylabel "outp - outn (V)" \
 		--title "Six conversions after wake at typical (core extracted, signoff run)" \
 		$(RUN)/function/tt/function.txt:outd:tt
