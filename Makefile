@@ -1,23 +1,30 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function test signoff headroom ron cascode crossings plots gds layout-png drc logic flow clean
+.PHONY: all function cosim test signoff headroom ron cascode crossings plots gds layout-png drc logic flow clean
 
 all: function
 
 # Main job: the whole circuit woken from power-down in the gain-of-2 stage at typical
-function:
+function: cosim
 	signoff sim $(CONFIG) function --corner tt
 
 # What CI runs
-test: gds
+test: gds cosim
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/cotar_core.toml
 	signoff run $(CONFIG)
 
-signoff: gds
+signoff: gds cosim
 	signoff run signoff/cotar_core.toml
 	signoff run $(CONFIG)
+
+# The sequencer as the function bench co-simulates it
+cosim: build/cosim/cotar_seq.vvp
+
+build/cosim/cotar_seq.vvp: benches/cotar_seq_cosim.sv rtl/cotar_seq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s cotar_seq_cosim -o $@ $^
 
 # Vds against Vdsat of every stack device at both swing ends, 1.08 V, -40 and 105 C
 headroom:

@@ -44,6 +44,13 @@ xn out in vsb vsb sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xp out in vsw vsw sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice xn
 .ends stage_inverter_large
 
+.subckt stage_nor a b out vsw vsb
+xna out a vsb vsb sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb out b vsb vsb sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpa stack a vsw vsw sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the inverter's, for the stack
+xpb out b stack vsw sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends stage_nor
+
 * GAIN-OF-2 STAGE
 
 .subckt stage vsw vsb inp inn sump sumn outp outn vcmi vcmo phi1 phi2
@@ -60,6 +67,45 @@ xb5 sample_late sample_bar vsw vsb stage_inverter_large
 xb6 sample_bar sample vsw vsb stage_inverter_large
 xb7 phi2 amplify_bar vsw vsb stage_inverter_large
 xb8 amplify_bar amplify vsw vsb stage_inverter_large
+
+xswitches vsw vsb inp inn sump sumn outp outn vcmi vcmo sample_early sample sample_bar
++ amplify amplify_bar amplify amplify_bar stage_switches
+
+.ends stage
+
+* The same stage on the sequencer's phases, which open the top plates one clock ahead
+* of the bottom plates.
+.subckt stage_sequenced vsw vsb inp inn sump sumn outp outn vcmi vcmo sample_top sample_bottom amplify
+
+* CLOCKS
+* Cf stays across the amplifier outside phase 1, so the loop is never open in the gaps.
+* The two NORs make the feedback and the phase 1 lines break before make, so Cf never
+* ties the output to vcmo.
+xb1 sample_top top_bar vsw vsb stage_inverter_small
+xb2 top_bar sample_early vsw vsb stage_inverter_small
+xb3 sample_bottom bottom_bar vsw vsb stage_inverter_small
+xb4 bottom_bar feedback sample_go vsw vsb stage_nor
+xb5 sample_go sample_1 vsw vsb stage_inverter_small
+xb6 sample_1 sample_2 vsw vsb stage_inverter_small
+xb7 sample_2 sample_bar vsw vsb stage_inverter_large
+xb8 sample_bar sample vsw vsb stage_inverter_large
+xb9 sample_bottom sample hold vsw vsb stage_nor
+xb10 hold hold_1 vsw vsb stage_inverter_small
+xb11 hold_1 hold_2 vsw vsb stage_inverter_small
+xb12 hold_2 feedback_bar vsw vsb stage_inverter_large
+xb13 feedback_bar feedback vsw vsb stage_inverter_large
+xb14 amplify amplify_bar vsw vsb stage_inverter_large
+xb15 amplify_bar amplify_on vsw vsb stage_inverter_large
+
+xswitches vsw vsb inp inn sump sumn outp outn vcmi vcmo sample_early sample sample_bar
++ amplify_on amplify_bar feedback feedback_bar stage_switches
+
+.ends stage_sequenced
+
+* SWITCHES AND CAPACITORS
+
+.subckt stage_switches vsw vsb inp inn sump sumn outp outn vcmi vcmo sample_early sample sample_bar
++ amplify amplify_bar feedback feedback_bar
 
 * INPUT
 rp inp drive_p 100
@@ -85,15 +131,15 @@ xsumn sumn vcmi sample_early vsb stage_switch_sum
 * FEEDBACK
 xresetp plate_p vcmo sample sample_bar vsw vsb stage_switch_reset
 xresetn plate_n vcmo sample sample_bar vsw vsb stage_switch_reset
-xfeedbackp plate_p outp amplify amplify_bar vsw vsb stage_switch_feedback
-xfeedbackn plate_n outn amplify amplify_bar vsw vsb stage_switch_feedback
+xfeedbackp plate_p outp feedback feedback_bar vsw vsb stage_switch_feedback
+xfeedbackn plate_n outn feedback feedback_bar vsw vsb stage_switch_feedback
 
 * OUTPUT
 xshort outp outn sample sample_bar vsw vsb stage_switch_short
 xloadp outp 0 cap_cmim w=25.75u l=25.75u
 xloadn outn 0 cap_cmim w=25.75u l=25.75u
 
-.ends stage
+.ends stage_switches
 
 * BENCH REFERENCE
 

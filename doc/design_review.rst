@@ -96,10 +96,10 @@ mismatch and layout work.
      - Nobody owns the 10 ns non-overlap. Phase 2 starting while the Cs top plates are
        still on vcmi loses about 10% of the sample for 100 ps of overlap.
      - serious
-     - The sequencer must give the gaps itself. Until it exists, the function bench makes
-       its own clocks with 10 ns gaps, and the function bench driven from the sequencer
-       stays on the pending list.
-     - pending, with the sequencer
+     - The sequencer gives 15 ns gaps and opens the top plates one clock ahead of the
+       bottom plates. The function bench runs the stage from its outputs, co-simulated in
+       Icarus.
+     - function rows
    * - N1
      - Wake bench at slow_cold and slow_hot, 564 and 547 ns. The CMFB trim preset ended on
        an RC long before the core was biased, and the integrator then unwound what the
@@ -155,9 +155,11 @@ mismatch and layout work.
      - Function bench at tt, about 0.9 V jumps at the end of each phase 2 from
        bench-made phases.
      - moderate
-     - Not fixed yet. The fix is the sequencer, which is not built (open item
-       sequencer_phases).
-     - pending, with the sequencer
+     - The amplifier ran open loop in the gaps, because every switch around it was open.
+       On the sequencer's phases the stage keeps Cf across it outside phase 1, with
+       break-before-make gates (Design failures, "Open loop in the phase gaps").
+     - function rows, with the largest excursion at a phase edge (excursion_v) printed
+       by the function bench
    * - N9
      - Step bench at tt and fast_hot. Gate leakage through the 1 Gohm feeds lifted the
        input common mode to 0.30 and 0.41 V.

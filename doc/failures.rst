@@ -277,3 +277,49 @@ operating point first, and keeps the level only if the servo's hold node equals 
 node, as it must at DC. A level with no solution counts as below 66 dB, so the figure is the
 range proven on solved points, and the bench prints how many levels it refused
 (unsolved_points). The cause in the circuit is not known.
+
+Open loop in the phase gaps
+---------------------------
+
+The function bench's output jumped by about 0.9 V at the end of every phase 2, from
+-0.55 V to +0.36 V in the 10 ns gap after 690 ns. On the sequencer's phases, whose gaps are
+15 ns, it went from -0.55 V to +0.78 V. In both gaps every switch around the amplifier was
+open, because the feedback switches followed amplify like the bottom-plate short. The
+amplifier then ran open loop on the charge that the opening feedback switches coupled
+through Cf onto the summing nodes, and slewed towards a rail at about 90 V/us until the
+phase 1 short pulled the output back. The output at the end of phase 2 is read before the switches open, so
+error_pct did not show it. A next stage that opened its sampling switch late would,
+because the output had moved by 50 mV within 0.3 ns of amplify falling. The gap before
+phase 2 did the same from zero, by 0.23 V.
+
+We now keep Cf across the amplifier outside phase 1 in the stage that runs on the
+sequencer's phases. Two cross-coupled NORs drive the feedback switches and the phase 1
+lines (input, Cf reset and output short) from sample_bottom:
+
+- the phase 1 lines rise only once the feedback line has fallen;
+- the feedback line rises only once the phase 1 lines have fallen, so Cf never ties the
+  output to vcmo.
+
+The break before make is 0.2 to 0.4 ns over the corners. The bottom-plate short still
+follows amplify, and the sequencer is unchanged. The charge on the summing nodes is the
+same as before, because the feedback switches only ever drive the Cf plate from the output.
+
+The figure is excursion_v, the largest amount by which outd leaves the span between its
+settled values on either side of a phase edge, over the 11 edges of the six conversions
+(``signoff sim`` of the function bench, schematic):
+
+========= ============================= ========== ==================
+Corner    Feedback on amplify (before)  Cf kept    error_pct, kept
+========= ============================= ========== ==================
+tt        0.784 V                       0.051 V    0.0073%
+fast_hot  not run                       0.072 V    0.0200%
+slow_cold not run                       0.032 V    0.0070%
+========= ============================= ========== ==================
+
+With the feedback on amplify, error_pct read at the same times from the waveform was
+0.0072% at tt. The output now holds within
+0.4 mV through the gap after phase 2. What is left is a dip of up to 73 mV for about 0.5 ns
+as phase 1 starts, while the feedback PMOS's gate edge couples into the Cf plate on the
+high output and the loop is still closed, and an overshoot of up to 29 mV in phase 2's own
+settling. The output short takes the first back to zero. The stage that the wake and
+start-up benches use keeps its old clocks, and their waveforms are unchanged.

@@ -138,8 +138,10 @@ phase 2. The layout picture is the drawn core.
 Two make targets serve day-to-day work:
 
 - `make function` runs the main job, the whole circuit woken from power-down in the gain-of-2
-  stage at typical, and prints its figures.
-- `make test` runs what CI runs: it draws the core (`make gds`), runs the pytest cases of
+  stage at typical, and prints its figures. The sequencer (rtl/cotar_seq.sv) drives the
+  stage's phases and the en pin, co-simulated in Icarus Verilog through ngspice's d_cosim.
+- `make test` runs what CI runs: it draws the core (`make gds`), compiles the sequencer for
+  the co-simulation into `build/cosim/` (`make cosim`), runs the pytest cases of
   `measure/` and `scripts/kit_rules.py`, and then `signoff run` on `signoff/cotar_core.toml`
   and on `signoff/cotar.toml`, each whole.
 - `make gds`, `make drc` and `make layout-png` draw the core into `build/gds/`, run the kit's
@@ -178,6 +180,6 @@ outside a well to a substrate tie, and the smallest space beside a wide line on 
 Metal5 and TopMetal2). Each configuration lists its planted faults, whose patches are in
 tests/faults/.
 
-The tools come from the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`,
-KLayout with the kit's PCells, `signoff`, Tcl and Python 3. `.ci/run` builds a Python venv
-with pytest and the klayout module in `build/`.
+The tools come from the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`
+and its Icarus Verilog bridge, Icarus Verilog, KLayout with the kit's PCells, `signoff`, Tcl
+and Python 3. `.ci/run` builds a Python venv with pytest and the klayout module in `build/`.
