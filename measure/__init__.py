@@ -1,4 +1,5 @@
 from .settle import ANY, FALL, RISE, SettleError, latest, settle_time
+from .slew import slew_rate
 from .waveform import WaveformError, read
 
 __all__ = [
@@ -10,4 +11,5 @@ __all__ = [
     "latest",
     "read",
     "settle_time",
+    "slew_rate",
 ]

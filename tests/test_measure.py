@@ -21,6 +21,7 @@ from measure import (  # noqa: E402
     latest,
     read,
     settle_time,
+    slew_rate,
 )
 
 EDGE = 10e-9
@@ -281,3 +282,64 @@ def test_cli_wake_bad_signals(signals, message):
     arguments = [item for text in signals for item in ("--signal", text)]
     result = run("wake", CASES / "wake.txt", "--start", EDGE, *arguments)
     assert message in failed(result)
+
+
+# SLEW RATE
+RAMP = 0.1e9  # V/s, 0.5 V in 5 ns
+
+
+def ramp(stop=60e-9, step=0.05e-9, direction=RISE):
+    time = [index * step for index in range(round(stop / step) + 1)]
+    value = [
+        direction * (-0.25 + RAMP * min(max(instant - EDGE, 0.0), 5e-9)) for instant in time
+    ]
+    return time, value
+
+
+@pytest.mark.parametrize("direction", [RISE, FALL])
+def test_slew_of_ramp(direction):
+    time, value = ramp(direction=direction)
+    assert slew_rate(time, value, EDGE, 1e-9, direction) == pytest.approx(RAMP, rel=1e-6)
+
+
+def test_slew_of_exponential_is_first_window():
+    time, value = signal("step.txt", "v(outp)")
+    # The first window starts at the first sample past the edge, 1 ns after it (tau 10 ns).
+    expected = 0.5 * math.exp(-0.1) * (1 - math.exp(-0.1)) / 1e-9
+    assert slew_rate(time, value, EDGE, 1e-9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_slew_skips_glitch_and_its_recovery():
+    time, value = ramp()
+    glitch = [v - (0.5 if EDGE <= t < EDGE + 0.2e-9 else 0.0) for t, v in zip(time, value)]
+    assert slew_rate(time, glitch, EDGE - 1e-9, 1e-9) == pytest.approx(RAMP, rel=1e-6)
+
+
+def test_slew_wrong_sign():
+    time, value = ramp(direction=FALL)
+    with pytest.raises(SettleError, match="no rising edge"):
+        slew_rate(time, value, EDGE, 1e-9, RISE)
+
+
+@pytest.mark.parametrize(
+    "start, window, direction, message",
+    [
+        (EDGE, 0.0, RISE, "window"),
+        (EDGE, math.nan, RISE, "window"),
+        (59.5e-9, 1e-9, RISE, "do not fit"),
+        (-1e-9, 1e-9, RISE, "do not fit"),
+        (EDGE, 1e-9, ANY, "direction"),
+    ],
+)
+def test_slew_bad_arguments(start, window, direction, message):
+    time, value = ramp()
+    with pytest.raises(SettleError, match=message):
+        slew_rate(time, value, start, window, direction)
+
+
+def test_slew_broken_samples():
+    time, value = ramp()
+    with pytest.raises(SettleError, match="values"):
+        slew_rate(time, value[:-1], EDGE, 1e-9)
+    with pytest.raises(SettleError, match="increase"):
+        slew_rate(time[::-1], value, EDGE, 1e-9)
