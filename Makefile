@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function cosim test signoff headroom ron cascode crossings plots gds layout-png drc logic flow clean
+.PHONY: all function cosim test signoff headroom ron cascode crossings burst plots gds layout-png drc logic flow clean
 
 all: function
 
@@ -55,6 +55,26 @@ cascode:
 JOBS ?= 2
 crossings: gds
 	JOBS=$(JOBS) $(PYTHON) scripts/crossings.py
+
+# 200 conversions on the model in 20 bursts of 10, driven by the sequencer
+# The parameters are typed in from one run of the model bench at tt, named in runs/burst.txt.
+BURST_PARAMETERS := gain_db=90.939 pole_hz=3983.3 slew_v_per_us=84.799 wake_ns=321.54 supply_ua=485.73 sleep_ua=0.0035268
+BURST_SOURCE := signoff sim signoff/cotar.toml model --corner tt, core extracted, at commit 7e0f69e of branch model
+BURST_COMPILE := iverilog -g2012 $(BURST_PARAMETERS:%=-Pcotar_burst_tb.%) -o build/burst/burst.vvp \
+	rtl/cotar_seq.sv model/cotar_model.sv model/cotar_burst_tb.sv
+burst:
+	mkdir -p build/burst
+	$(BURST_COMPILE)
+	start=$$(date +%s); vvp -n build/burst/burst.vvp > build/burst/burst.log; status=$$?; \
+	{ echo '# Written by make burst (model/cotar_burst_tb.sv), model figures.'; \
+	  echo '# $(BURST_COMPILE)' | tr -s '\t ' ' '; \
+	  echo '# vvp -n build/burst/burst.vvp'; \
+	  echo '# Parameters typed in from the model bench ($(BURST_SOURCE)).'; \
+	  echo '# worst_error_pct is |vout - 2 vin| at the end of each phase 2, vin held at the fall of sample_top,'; \
+	  echo '# in % of 1 V. mean_supply_ua is averaged over the whole simulated time.'; \
+	  echo "# Run time $$(( $$(date +%s) - start )) s."; \
+	  grep -v 'finish called' build/burst/burst.log; } > runs/burst.txt; \
+	cat runs/burst.txt; exit $$status
 
 # Plots of the last signoff run, into doc/
 RUN := build/signoff/cotar/spec

@@ -67,6 +67,49 @@ sample keeps its charge. When en rises:
 | iref | input | 10 uA into the pin from a reference mirror |
 | en | input | high enables the amplifier |
 
+## Model
+
+model/cotar_model.sv is a real-number model of the amplifier in its gain-of-2 stage
+(Cs = 1 pF, Cf = 0.5 pF, so the feedback factor is 1/3). While amplify is high, the
+differential output moves toward 2 vin / (1 + 1/(A beta)), where vin is the input held at
+the fall of sample, with the time constant 1 / (2 pi f_p (1 + A beta)) and never faster
+than the slew limit. While sample alone is high the outputs are shorted, and between the
+phases they hold. In power-down, and until wake_ns after en rises, the outputs are parked
+at vcmo. The model steps at a fixed 0.05 ns.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| en | input | logic | high enables the amplifier |
+| sample | input | logic | phase 1, the input is held when it falls |
+| amplify | input | logic | phase 2 |
+| vin | input | real | differential input, V |
+| vout | output | real | differential output, V |
+| vcm | output | real | output common mode, V |
+| idd_ua | output | real | supply current, uA |
+
+The model bench (`scripts/model_bench.py`, bench model in `signoff/cotar.toml`) takes every
+parameter from the transistors at the corner it runs at, with cotar_core extracted, and then
+compares the settling of the step bench's 0.5 V step with the model's own step.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| gain_db | open-loop DC gain | dc_gain_db of the ac deck |
+| pole_hz | open-loop dominant pole | unity_hz of the ac deck divided by the DC gain |
+| slew_v_per_us | differential output slew rate | steepest 1 ns of a -0.45 to +0.45 V step in the stage |
+| wake_ns | en to a settled output | the wake deck, measured as the wake bench measures it |
+| supply_ua | supply current, enabled | idd_ua of the supply deck |
+| sleep_ua | supply current in power-down | ipd_ua of the supply deck |
+
+Note that wake_ns already holds the transistors' settling, so the model's first output after
+a wake comes one settling time later than theirs.
+
+`make burst` runs 200 conversions on the model in Icarus, as 20 bursts of 10 with a burst
+every 20 us, driven by rtl/cotar_seq.sv with a wake count of 80 cycles (400 ns). Its
+testbench is model/cotar_burst_tb.sv, kept beside the model because it is a SystemVerilog
+bench run by make, while tests/ holds the pytest suite. The record, runs/burst.txt, gives
+the parameters and the model bench run that they were typed in from, the worst conversion
+error against twice the held input, the mean supply current and the simulated time.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone at commit 2256e94, at
@@ -154,6 +197,7 @@ Longer records are make targets whose last output is kept in `runs/`:
 | `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
 | `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
 | `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
+| `make burst` | runs/burst.txt | 200 duty-cycled conversions on the model, driven by the sequencer |
 | `make crossings` | runs/crossings.txt | the shortest bench of each block (ac, boost, cmfb, supply and wake) at the nine range crossings, with no mismatch, and each row that applies there |
 | `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
 
