@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import SettleError, WaveformError, read, settle_time, slew_rate  # noqa: E402
+from measure.settle import value_at  # noqa: E402
 from measure.__main__ import DIRECTIONS, UsageError, parser  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "cotar.toml"
@@ -34,6 +35,16 @@ SLEW_EDITS = [
     ("tran 50p 1u 0 50p", "tran 50p 600n 0 50p", 1),
     ("from=500n to=1u", "from=500n to=600n", 1),
 ]
+
+# The small step moves the output from -10 to +10 mV, where nothing slews.
+SMALL_EDITS = [
+    ("{vcmi+0.0625}", "{vcmi+0.0025}", 3),
+    ("{vcmi-0.0625}", "{vcmi-0.0025}", 3),
+    ("vtarget outd err dc -0.25", "vtarget outd err dc -0.01", 1),
+    ("tran 50p 1u 0 50p", "tran 50p 700n 0 50p", 1),
+    ("from=500n to=1u", "from=500n to=700n", 1),
+]
+BETA = 1 / 3  # Cf / (Cs + Cf) of the model
 
 
 class BenchError(Exception):
@@ -149,7 +160,7 @@ def step_rule():
         raise BenchError(f"the step bench's post line: {error}") from None
 
 
-def settle_ns(path, rule):
+def signal(path, rule):
     waveform = read(path)
     if rule.signal not in waveform:
         raise BenchError(f"{path}: no column '{rule.signal}'")
@@ -157,10 +168,23 @@ def settle_ns(path, rule):
     band, relative = rule.band
     if relative:
         band = band / 100 * abs(value[-1] if rule.final is None else rule.final)
-    seconds = settle_time(
-        waveform["time"], value, rule.start, band, DIRECTIONS[rule.direction], rule.final
-    )
+    return waveform["time"], value, band
+
+
+def settle_ns(path, rule):
+    time, value, band = signal(path, rule)
+    seconds = settle_time(time, value, rule.start, band, DIRECTIONS[rule.direction], rule.final)
     return seconds * 1e9
+
+
+def settling_pole_hz(path, rule, gain):
+    # The dominant pole of a single-pole amplifier whose closed-loop step settles into the
+    # band in the time that the transistors take.
+    time, value, band = signal(path, rule)
+    final = value[-1] if rule.final is None else rule.final
+    step = abs(final - value_at(time, value, rule.start))
+    tau = settle_ns(path, rule) * 1e-9 / math.log(step / band)
+    return 1 / (2 * math.pi * tau * (1 + gain * BETA))
 
 
 # MODEL
@@ -193,6 +217,7 @@ def main():
         "wake": (deck("wake"), []),
         "step": (deck("step"), ["input_cm_v"]),
         "slew": (deck("step", SLEW_EDITS), ["input_cm_v"]),
+        "small": (deck("step", SMALL_EDITS), ["input_cm_v"]),
         "supply": (deck("supply"), ["idd_ua", "ipd_ua"]),
         "ac": (deck("ac"), ["dc_gain_db", "unity_hz"]),
     }
@@ -207,12 +232,15 @@ def main():
         pool.shutdown(cancel_futures=True)
 
     # MODEL PARAMETERS
+    # The pole comes from the small step, because the boost loops leave a slow component in
+    # the settling that the open-loop gain-bandwidth does not show. The ac run's pole is
+    # printed beside it.
     gain_db = results["ac"]["dc_gain_db"]
-    unity_hz = results["ac"]["unity_hz"]
+    gain = 10 ** (gain_db / 20)
     slew = read(work / "slew" / "step.txt")
     parameters = {
         "gain_db": gain_db,
-        "pole_hz": unity_hz / 10 ** (gain_db / 20),
+        "pole_hz": settling_pole_hz(work / "small" / "step.txt", rule, gain),
         "slew_v_per_us": slew_rate(slew["time"], slew["outd"], rule.start, SLEW_WINDOW) * 1e-6,
         "wake_ns": wake_ns(work / "wake"),
         "supply_ua": results["supply"]["idd_ua"],
@@ -226,7 +254,8 @@ def main():
 
     for name, value in [
         *parameters.items(),
-        ("unity_hz", unity_hz),
+        ("ac_pole_hz", results["ac"]["unity_hz"] / gain),
+        ("small_settle_ns", settle_ns(work / "small" / "step.txt", rule)),
         ("transistor_settle_ns", transistor),
         ("model_settle_ns", model),
         ("settle_error_pct", error),

@@ -105,12 +105,26 @@ def test_settle_uses_band_of_final(tmp_path):
     )
 
 
+def test_settling_pole_of_small_step(tmp_path):
+    tau = 5e-9
+    time = [index * 0.05e-9 for index in range(14001)]
+    value = [
+        -0.01 if t <= 500e-9 else 0.01 - 0.02 * math.exp(-(t - 500e-9) / tau) for t in time
+    ]
+    write(tmp_path / "step.txt", time, value)
+    expected = 1 / (2 * math.pi * tau * (1 + 1000 / 3))
+    pole = bench.settling_pole_hz(tmp_path / "step.txt", bench.step_rule(), 1000)
+    assert pole == pytest.approx(expected, rel=1e-3)
+
+
 def test_settle_rejects_wrong_sign(tmp_path):
     time = [index * 1e-9 for index in range(1001)]
     value = [0.25 if t <= 500e-9 else -0.25 for t in time]
     write(tmp_path / "step.txt", time, value)
     with pytest.raises(bench.SettleError, match="rising"):
         bench.settle_ns(tmp_path / "step.txt", bench.step_rule())
+    with pytest.raises(bench.SettleError, match="rising"):
+        bench.settling_pole_hz(tmp_path / "step.txt", bench.step_rule(), 1000)
 
 
 # MODEL IN ICARUS

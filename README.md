@@ -94,14 +94,18 @@ compares the settling of the step bench's 0.5 V step with the model's own step.
 | Parameter | Meaning | Taken from |
 |---|---|---|
 | gain_db | open-loop DC gain | dc_gain_db of the ac deck |
-| pole_hz | open-loop dominant pole | unity_hz of the ac deck divided by the DC gain |
+| pole_hz | open-loop dominant pole | the pole whose closed-loop step settles as a -10 to +10 mV step of the transistors does |
 | slew_v_per_us | differential output slew rate | steepest 1 ns of a -0.45 to +0.45 V step in the stage |
 | wake_ns | en to a settled output | the wake deck, measured as the wake bench measures it |
 | supply_ua | supply current, enabled | idd_ua of the supply deck |
 | sleep_ua | supply current in power-down | ipd_ua of the supply deck |
 
-Note that wake_ns already holds the transistors' settling, so the model's first output after
-a wake comes one settling time later than theirs.
+The pole is not the ac deck's (unity_hz over the DC gain, printed as ac_pole_hz), because
+the boost loops leave a slow component of about 1% in the transistors' step that the
+open-loop gain-bandwidth does not show. With the ac deck's pole the model settled 30 to 55%
+early (Design failures, section Model settling). Note that wake_ns already holds the
+transistors' settling, so the model's first output after a wake comes one settling time
+later than theirs.
 
 `make burst` runs 200 conversions on the model in Icarus, as 20 bursts of 10 with a burst
 every 20 us, driven by rtl/cotar_seq.sv with a wake count of 80 cycles (400 ns). Its
