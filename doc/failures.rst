@@ -329,20 +329,22 @@ Model settling
 
 The real-number model is a single pole with a slew limit. Its first form took the pole from
 the ac deck (unity_hz over the DC gain), and it settled 30 to 55% faster than the
-transistors. The transistors' 0.5 V step comes within about 1% as fast as a single pole
-with the loop's time constant (3.1 to 4.7 ns) would, then overshoots by about 1% and
-returns with a time constant of 5 to 12 ns, which sets the 0.1% settling. A 20 mV step at
-tt settles in 42.9 ns against 44.1 ns for the 0.5 V step, so the slow part is linear and
-not a slew effect. It comes from the boost loops, and the open-loop gain-bandwidth does
-not show it. Each figure below is from ``signoff sim`` of the model bench, core extracted,
-as settle_error_pct at tt, slow_cold, slow_hot and fast_hot.
+transistors. The transistors' 0.5 V step first follows a single pole with the loop's time
+constant (3.1 to 4.7 ns), overshoots by about 1%, and then returns with a time constant of
+5 to 12 ns, which sets the 0.1% settling. A 20 mV step at tt settles in 42.9 ns against
+44.1 ns for the 0.5 V step, so the slow part is linear and not a slew effect. It comes from
+the boost loops, and the open-loop gain-bandwidth does not show it. At tt, slow_cold,
+slow_hot and fast_hot the NMOS boost loop crosses at 29.0, 35.6, 22.7 and 23.8 MHz (boost
+bench), below the main loop's 46.7, 50.8, 34.2 and 42.5 MHz. Each figure below is from
+``signoff sim`` of the model bench, core extracted, as settle_error_pct at the same four
+corners.
 
 #. Pole from the ac deck: 39.9, 29.7, 32.6 and 55.0%. The model settled in 26.5, 24.8, 35.9
    and 29.1 ns, against 44.1, 35.2, 53.3 and 64.7 ns.
 #. Time constant from the crossover of the loop bench, which holds the amplifier's input
    capacitance and the stage's own load (46.7, 50.8, 34.2 and 42.5 MHz, against 46.8, 50.9,
-   34.1 and 42.0 MHz from a third of unity_hz). The errors were within 0.4% of the first
-   attempt's, so the feedback factor and the load were not the cause.
+   34.1 and 42.0 MHz from a third of unity_hz). The errors were within 0.4 points of the
+   first attempt's, so the feedback factor and the load were not the cause.
 #. Pole from a 20 mV step of the transistors at the same corner: the pole of a single-pole
    amplifier whose step settles into the same band in the same time. 2.6, 3.4, 3.4 and
    2.5%, with the small step settling in 42.9, 33.7, 51.5 and 63.1 ns.
@@ -351,5 +353,5 @@ The third form is kept. Its pole comes from a transistor step rather than from a
 so the row now shows that the 0.5 V step settles as the small step does, with the slew
 limit added. The bench prints the ac run's pole beside it (ac_pole_hz, 3983 Hz against
 2400 Hz at tt). A model that keeps the ac pole needs a slow pole-zero pair for the boost
-loops, whose size is about 0.1 dB in the open-loop magnitude and could not be read from the
-ac run.
+loops. Its spacing of about 1% moves the open-loop magnitude by about 0.1 dB, which we
+could not read reliably from the ac run.
