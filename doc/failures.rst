@@ -355,3 +355,8 @@ limit added. The bench prints the ac run's pole beside it (ac_pole_hz, 3983 Hz a
 2400 Hz at tt). A model that keeps the ac pole needs a slow pole-zero pair for the boost
 loops. Its spacing of about 1% moves the open-loop magnitude by about 0.1 dB, which we
 could not read reliably from the ac run.
+
+The figures above are from the core before its NMOS cascodes were narrowed to 22 um. On the
+narrowed core the kept form gives 2.6, 3.0, 4.1 and 3.6% (transistors 36.6, 29.2, 45.1 and
+57.1 ns). The model run by hand on the same bench parameters with the ac pole instead gives
+28.3, 16.2, 21.1 and 49.1%.

@@ -46,11 +46,15 @@ def test_figures_reject_failed_runs(log, code, message):
 
 
 # DECKS
-def test_slew_edits_apply_once_each():
+@pytest.mark.parametrize(
+    "edits, amplitude, target, stop",
+    [("SLEW_EDITS", "0.1125", "dc -0.45", "600n"), ("SMALL_EDITS", "0.0025", "dc -0.01", "700n")],
+)
+def test_step_edits_apply_once_each(edits, amplitude, target, stop):
     text = (ROOT / "benches" / "step.spice").read_text()
-    edited = bench.edit(text, bench.SLEW_EDITS, "step")
-    assert "0.0625" not in edited and edited.count("0.1125") == 6
-    assert "dc -0.45" in edited and "tran 50p 600n" in edited
+    edited = bench.edit(text, getattr(bench, edits), "step")
+    assert "0.0625" not in edited and edited.count(amplitude) == 6
+    assert target in edited and f"tran 50p {stop}" in edited and f"to={stop}" in edited
 
 
 def test_edit_refuses_a_changed_deck():

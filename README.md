@@ -102,7 +102,7 @@ compares the settling of the step bench's 0.5 V step with the model's own step.
 
 The pole is not the ac deck's (unity_hz over the DC gain, printed as ac_pole_hz), because
 the boost loops leave a slow component of about 1% in the transistors' step that the
-open-loop gain-bandwidth does not show. With the ac deck's pole the model settled 30 to 55%
+open-loop gain-bandwidth does not show. With the ac deck's pole the model settled 16 to 49%
 early (Design failures, section Model settling). Note that wake_ns already holds the
 transistors' settling, so the model's first output after a wake comes one settling time
 later than theirs.
