@@ -10,6 +10,8 @@ module cotar_seq_tb;
   localparam int CONVERSION_CYCLES = SAMPLE_CYCLES + GAP_CYCLES + AMPLIFY_CYCLES + GAP_CYCLES;
   localparam real PERIOD_NS  = 5.0;
   localparam real MIN_GAP_NS = 10.0;
+  localparam real MAX_ERROR_V = 1.0e-3;  // 0.1% of 1 V
+  localparam real INPUT_SPAN_V = 0.5;    // differential input, centred on zero
 
   logic       clk = 1'b0;
   logic       rst = 1'b1;
@@ -18,7 +20,20 @@ module cotar_seq_tb;
   logic [7:0] burst_length = '0;
   logic       en, sample_top, sample_bottom, amplify, done, busy;
 
+  real vin = 0.0;
+  real vout, vcm, idd_ua;
+
   cotar_seq dut (.*);
+
+  cotar_model model (
+    .en(en),
+    .sample(sample_top),
+    .amplify(amplify),
+    .vin(vin),
+    .vout(vout),
+    .vcm(vcm),
+    .idd_ua(idd_ua)
+  );
 
   edge_log log_en (.signal(en));
   edge_log log_busy (.signal(busy));
@@ -28,6 +43,17 @@ module cotar_seq_tb;
   edge_log log_done (.signal(done));
 
   always #(PERIOD_NS / 2) clk = ~clk;
+
+  // INPUT
+  // A new input every cycle, so a sample taken on the wrong edge is caught.
+  always @(negedge clk) vin = INPUT_SPAN_V * ($urandom_range(100000) / 100000.0 - 0.5);
+
+  // STAGE RECORD
+  real taken_vin[$];   // at each fall of sample_top
+  real done_vout[$];   // at each rise of done
+
+  always @(negedge sample_top) taken_vin.push_back(vin);
+  always @(posedge done) done_vout.push_back(vout);
 
   // CHECK BOOKKEEPING
   int failures = 0;
@@ -56,12 +82,14 @@ module cotar_seq_tb;
   int idle_activity_cycles;
   int busy_mismatch_cycles;
   int unknown_cycles;
+  int sleep_current_cycles;
 
   always @(negedge clk) if (!rst) begin
     if ((sample_top || sample_bottom) && amplify) overlap_cycles++;
     if (!en && (sample_top || sample_bottom || amplify || done)) idle_activity_cycles++;
     if (busy !== en) busy_mismatch_cycles++;
     if ((^{en, sample_top, sample_bottom, amplify, done, busy}) === 1'bx) unknown_cycles++;
+    if (!en && idd_ua != model.sleep_ua) sleep_current_cycles++;
   end
 
   // BURST CASES
@@ -84,6 +112,9 @@ module cotar_seq_tb;
     idle_activity_cycles = 0;
     busy_mismatch_cycles = 0;
     unknown_cycles = 0;
+    sleep_current_cycles = 0;
+    taken_vin.delete();
+    done_vout.delete();
   endtask
 
   task automatic run_burst(input string name, input int wake, input int burst,
@@ -91,6 +122,7 @@ module cotar_seq_tb;
     int conversions = (burst == 0) ? 1 : burst;
     int wait_cycles = (wake == 0) ? 1 : wake;
     int length = wait_cycles + conversions * CONVERSION_CYCLES;
+    int judged;
 
     case_name = name;
     case_checks = 0;
@@ -103,10 +135,10 @@ module cotar_seq_tb;
     @(posedge clk);
     start_ns = $realtime;
 
-    // Settings change under the running burst, which must have taken them at start.
     for (int offset = 1; offset <= length + idle_cycles; offset++) begin
       @(negedge clk);
       start = hold_start && offset <= length;
+      // New settings with each poke, which the running burst must not take
       if (poked(offset)) begin
         start = 1'b1;
         wake_count = 8'($urandom);
@@ -117,8 +149,9 @@ module cotar_seq_tb;
     @(negedge clk);
 
     check_burst(conversions, wait_cycles);
-    $display("case %-28s wake %3d burst %3d: %4d checks, %0d failed",
-             name, wake, burst, case_checks, case_failures);
+    check_stage(judged);
+    $display("case %-28s wake %3d burst %3d: %4d checks, %0d failed, %0d outputs judged",
+             name, wake, burst, case_checks, case_failures, judged);
   endtask
 
   task automatic check_burst(input int conversions, input int wait_cycles);
@@ -195,6 +228,26 @@ module cotar_seq_tb;
       check(cycles(log_amplify.fall[count - 1], log_en.fall[0]) == GAP_CYCLES,
             $sformatf("en falls %0d cycles after the last phase 2",
                       cycles(log_amplify.fall[count - 1], log_en.fall[0])));
+  endtask
+
+  // STAGE OUTPUT
+  // A conversion whose phase 2 starts before the model's wake time is left out, because the
+  // amplifier is still parked then and a short wake count is the user's choice.
+  task automatic check_stage(output int judged);
+    judged = 0;
+    check(sleep_current_cycles == 0,
+          $sformatf("supply current differs from the sleep current in %0d cycles with en low", sleep_current_cycles));
+    check(taken_vin.size() == log_top.fall.size() && done_vout.size() == log_done.rise.size(),
+          "one input sample and one output for each conversion");
+    if (log_en.rise.size() == 0) return;
+
+    for (int k = 0; k < taken_vin.size() && k < done_vout.size() && k < log_amplify.rise.size(); k++) begin
+      real error = done_vout[k] - 2.0 * taken_vin[k];
+      if (log_amplify.rise[k] - log_en.rise[0] < model.wake_ns) continue;
+      judged++;
+      check(error <= MAX_ERROR_V && error >= -MAX_ERROR_V,
+            $sformatf("conversion %0d: output %.6f V for an input of %.6f V", k, done_vout[k], taken_vin[k]));
+    end
   endtask
 
   // RESET DURING A BURST

@@ -8,7 +8,7 @@ mkdir -p "$out"
 
 # COMPILE
 iverilog -g2012 -Wall -Wno-timescale -o "$out/bench" \
-  tests/logic/cotar_seq_tb.sv tests/logic/edge_log.sv rtl/cotar_seq.sv
+  tests/logic/cotar_seq_tb.sv tests/logic/edge_log.sv rtl/cotar_seq.sv model/cotar_model.sv
 iverilog -g2012 -Wall -Wno-timescale -o "$out/reset" \
   tests/logic/cotar_seq_reset_tb.sv rtl/cotar_seq.sv
 
