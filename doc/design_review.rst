@@ -6,7 +6,8 @@ hand. The table keeps each finding, its severity, the fix and the bench or run t
 it. Findings R1 to R10 came before any design work. C1 and C2 came from a second reading
 of the plan and were then checked against the first transistor circuit. N1 to N9 came from
 measuring the first circuit at every corner and reading its netlists before the corners,
-mismatch and layout work.
+mismatch and layout work. M1 to M3 came from the model, the crossings and the swing bench
+once the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +149,7 @@ mismatch and layout work.
    * - N7
      - Swing bench, exactly 1.0 Vpp at slow_hot and 1.2 Vpp where its sweep stopped.
      - moderate
-     - The sweep runs to 1.8 Vpp in 10 mV steps with a finer last step, and the
+     - The sweep runs to 1.8 Vpp in 20 mV steps, halved four times at each end, and the
        common-mode error is read at the ends found.
      - output_swing row at every corner
    * - N8
@@ -166,3 +167,27 @@ mismatch and layout work.
      - moderate
      - A common-mode servo holds the summing nodes at vcmi.
      - step and loop benches, which print input_cm_v
+   * - M1
+     - Model bench at every corner. The NMOS boost loop crosses at 23 to 36 MHz, below
+       the main loop's 34 to 51 MHz, against the plan's budget of twice the main loop. Its
+       doublet adds a slow part of about 1% to the step, so a one-pole model with the ac
+       run's pole settles 16 to 49% early.
+     - moderate
+     - Not fixed in the circuit, because the settling row is met with its slow part
+       included. The model takes its pole from a 20 mV step of the transistors at the same
+       corner (Design failures, "Model settling").
+     - model bench (pole_hz beside ac_pole_hz), boost bench crossovers, settling row
+   * - M2
+     - Fs, 1.08 V, 105 C. The auxn cascode goes into triode under a cascode gate of
+       0.48 V, and the gain falls to 78.2 dB.
+     - serious
+     - NMOS cascodes at 22 um instead of 30 um, which raises their gate and costs 28 mV
+       of swing at slow_hot (Design failures, "Gain at fs, 1.08 V, 105 C").
+     - ``make crossings``, recorded in runs/crossings.txt, case fs_low_hot
+   * - M3
+     - Swing bench, schematic at slow_cold and extracted at tt. An operating point fails
+       and ngspice's transient fallback reads a wrong level with any gain.
+     - moderate
+     - Each level is kept only if the servo meets its DC equation. Unsolved levels count
+       as below 66 dB and are printed as unsolved_points.
+     - output_swing row at every corner

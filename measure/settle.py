@@ -17,13 +17,17 @@ def value_at(time, value, instant):
     return value[index - 1] + fraction * (value[index] - value[index - 1])
 
 
-def settle_time(time, value, start, band, direction=RISE, final=None):
+def check_samples(time, value):
     if len(time) != len(value):
         raise SettleError(f"{len(time)} time points but {len(value)} values")
     if len(time) < 2:
         raise SettleError("at least 2 samples are needed")
     if any(time[index] <= time[index - 1] for index in range(1, len(time))):
         raise SettleError("time does not increase strictly")
+
+
+def settle_time(time, value, start, band, direction=RISE, final=None):
+    check_samples(time, value)
     if direction not in (RISE, FALL, ANY):
         raise SettleError(f"direction {direction!r} is not +1, -1 or 0")
     if not band > 0 or not math.isfinite(band):

@@ -1,15 +1,10 @@
 import math
 
-from .settle import FALL, RISE, SettleError, value_at
+from .settle import FALL, RISE, SettleError, check_samples, value_at
 
 
 def slew_rate(time, value, start, window, direction=RISE):
-    if len(time) != len(value):
-        raise SettleError(f"{len(time)} time points but {len(value)} values")
-    if len(time) < 2:
-        raise SettleError("at least 2 samples are needed")
-    if any(time[index] <= time[index - 1] for index in range(1, len(time))):
-        raise SettleError("time does not increase strictly")
+    check_samples(time, value)
     if direction not in (RISE, FALL):
         raise SettleError(f"direction {direction!r} is not +1 or -1")
     if not window > 0 or not math.isfinite(window):

@@ -41,10 +41,7 @@ module cotar_seq_reset_tb;
     watching = 1'b1;
   endtask
 
-  // SEQUENCE
-  // Reset is taken twice: from the power-up state, and in the middle of a burst with the
-  // inputs unknown again.
-  initial begin
+  task automatic reset_and_burst();
     repeat (RESET_CYCLES) @(negedge clk);
     release_reset();
 
@@ -53,20 +50,20 @@ module cotar_seq_reset_tb;
     @(negedge clk);
     start = 1'b0;
     repeat (WATCH_CYCLES / 2) @(negedge clk);
+  endtask
+
+  // SEQUENCE
+  // Reset is taken twice: from the power-up state, and in the middle of a burst with the
+  // inputs unknown again.
+  initial begin
+    reset_and_burst();
 
     watching = 1'b0;
     rst = 1'b1;
     start = 1'bx;
     wake_count = 'x;
     burst_length = 'x;
-    repeat (RESET_CYCLES) @(negedge clk);
-    release_reset();
-
-    repeat (10) @(negedge clk);
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    repeat (WATCH_CYCLES / 2) @(negedge clk);
+    reset_and_burst();
 
     if (watched_cycles < WATCH_CYCLES) begin
       $display("error: %0d cycles watched, fewer than %0d", watched_cycles, WATCH_CYCLES);
