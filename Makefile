@@ -101,7 +101,9 @@ plots:
 		$(RUN)/function/tt/function.txt:outd:tt
 
 # Layout of the core with its four auxiliary amplifiers, sized from the netlists
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes fixed-name files into the temporary folder, so builds that
+# run at once (the planted faults) each take a folder of their own.
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 gds: build/gds/cotar_core.gds

@@ -360,3 +360,12 @@ The figures above are from the core before its NMOS cascodes were narrowed to 22
 narrowed core the kept form gives 2.6, 3.0, 4.1 and 3.6% (transistors 36.6, 29.2, 45.1 and
 57.1 ns). The model run by hand on the same bench parameters with the ac pole instead gives
 28.3, 16.2, 21.1 and 49.1%.
+
+Parallel layout builds
+----------------------
+
+The first CI run with two planted circuit faults built both copies' layouts at once, and
+one build stopped with a missing /tmp/via_stack_code_pre.py. The kit's PCell library
+writes its preprocessed modules under fixed names in the temporary folder and removes them
+after loading, so two KLayout runs removed each other's files. Every KLayout run of the
+Makefile now has a temporary folder of its own in build/tmp.
