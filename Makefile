@@ -87,7 +87,7 @@ plots:
 		--title "Open-loop gain and phase in the stage load (core extracted, signoff run)" \
 		$(foreach corner,tt slow_hot,$(RUN)/ac/$(corner)/ac.txt:gain_db:$(corner)) \
 		$(foreach corner,tt slow_hot,--right $(RUN)/ac/$(corner)/ac.txt:phase_deg:$(corner))
-	build/plotvenv/bin/python -m measure.plot doc/step.png --start 500e-9 --ylabel "outp - outn (V)" \
+	build/plotvenv/bin/python -m measure.plot doc/step.png --start 500e-9 --first 490e-9 --stop 580e-9 --ylabel "outp - outn (V)" \
 		--title "0.5 V step in phase 2 (core extracted, signoff run)" \
 		$(foreach corner,$(CORNERS),$(RUN)/step/$(corner)/step.txt:outd:$(corner))
 	build/plotvenv/bin/python -m measure.plot doc/wake.png --start 300e-9 --ylabel "outp - outn (V)" \

@@ -33,7 +33,7 @@ xl2 mir mir rail vdd sg13_lv_pmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd
 xl1 gate mir rail vdd sg13_lv_pmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matched to xl2
 
 * COMPENSATION
-xcc vss gate vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds the boost crossover near 30 MHz at slow_hot, above the mirror doublet
+xcc vss gate vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds the boost crossover near 25 MHz at slow_hot, above the mirror doublet
 
 * CASCODE CLAMP
 * Holds the cascode off in power-down and until the sources carry their current.

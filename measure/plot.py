@@ -17,7 +17,11 @@ def points(path, column, options):
         raise WaveformError(f"{path} has no column {column}")
     pairs = sorted(zip(data[options.x], data[column]))
     if options.x == "time":
-        pairs = [((x - options.start) * 1e9, y) for x, y in pairs if options.stop is None or x <= options.stop]
+        pairs = [
+            ((x - options.start) * 1e9, y)
+            for x, y in pairs
+            if (options.first is None or x >= options.first) and (options.stop is None or x <= options.stop)
+        ]
     return [x for x, _ in pairs], [y for _, y in pairs]
 
 
@@ -34,6 +38,7 @@ def main(arguments=None):
                         help="curve on a second y axis")
     parser.add_argument("--rlabel", default="")
     parser.add_argument("--start", type=float, default=0.0, help="seconds, shown as 0 ns")
+    parser.add_argument("--first", type=float, default=None, help="seconds, first time shown")
     parser.add_argument("--stop", type=float, default=None, help="seconds, last time shown")
     options = parser.parse_args(arguments)
 

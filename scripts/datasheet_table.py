@@ -7,6 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["signoff/cotar.limits.toml", "signoff/cotar.toml"]
 
+# Benches that no corner bears on, whose one run signoff files under tt
+NO_CORNERS = {"logic", "flow"}
+
 # Where a figure comes from, when no netlist is simulated
 SOURCES = {
     "model": "model against core extracted",
@@ -17,6 +20,11 @@ SOURCES = {
 
 class TableError(ValueError):
     pass
+
+
+def drawn():
+    cells = tomllib.loads((ROOT / CONFIGS[1]).read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
 
 
 def rows():
@@ -45,11 +53,19 @@ def read_values(path):
     return values
 
 
+def place(row, where):
+    return "one run" if row["figure"].split(".")[0] in NO_CORNERS else where
+
+
+# signoff calls a run "schematic" while any block in it is, but in a signoff run every cell
+# with a layout is extracted.
 def label(row, netlist):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    return "core extracted" if netlist == "extracted" else netlist
+    if netlist == "schematic" and drawn():
+        return " and ".join(drawn()) + " extracted"
+    return netlist
 
 
 def limit(row):
@@ -59,48 +75,53 @@ def limit(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def table(values):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        "     - Worst (where)",
-        "     - Best (where)",
-        "     - Label",
-        "     - Status",
+HEADINGS = ["Row", "Limit", "Worst (where)", "Best (where)", "Label", "Status"]
+
+
+def cells(name, row, kept):
+    lower = "min" in row
+    ordered = sorted(kept, key=lambda item: item[0], reverse=not lower)
+    worst, best = ordered[0], ordered[-1]
+    if row.get("statistic") == "sigma":
+        worst = best = max(kept, key=lambda item: item[0])
+    bound = row["min"] if lower else row["max"]
+    met = worst[0] >= bound if lower else worst[0] <= bound
+    status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return [
+        name,
+        limit(row),
+        f"{worst[0]:.4g}{unit} ({place(row, worst[1])})",
+        f"{best[0]:.4g}{unit} ({place(row, best[1])})",
+        label(row, worst[2]),
+        status,
     ]
+
+
+def table(values, markdown=False):
+    body = []
     for name, row in rows().items():
-        kept = values.get(name)
-        if not kept:
+        if not values.get(name):
             raise TableError(f"row {name} has no value in the run")
-        lower = "min" in row
-        ordered = sorted(kept, key=lambda item: item[0], reverse=not lower)
-        worst, best = ordered[0], ordered[-1]
-        if row.get("statistic") == "sigma":
-            worst = best = max(kept, key=lambda item: item[0])
-        bound = row["min"] if lower else row["max"]
-        met = worst[0] >= bound if lower else worst[0] <= bound
-        status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        lines += [
-            f"   * - {name}",
-            f"     - {limit(row)}",
-            f"     - {worst[0]:.4g}{unit} ({worst[1]})",
-            f"     - {best[0]:.4g}{unit} ({best[1]})",
-            f"     - {label(row, worst[2])}",
-            f"     - {status}",
-        ]
+        body.append(cells(name, row, values[name]))
+
+    if markdown:
+        lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+        lines += ["| " + " | ".join(line) + " |" for line in body]
+    else:
+        lines = [".. list-table::", "   :header-rows: 1", ""]
+        for line in [HEADINGS, *body]:
+            lines += [f"   * - {line[0]}", *[f"     - {cell}" for cell in line[1:]]]
     return "\n".join(lines) + "\n"
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/datasheet_table.py")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("--markdown", action="store_true", help="a Markdown table, for the README")
     options = parser.parse_args(arguments)
     try:
-        sys.stdout.write(table(read_values(options.values)))
+        sys.stdout.write(table(read_values(options.values), options.markdown))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,7 @@ def two_rows(monkeypatch):
         "settling": {"name": "settling", "figure": "step.settle_ns", "max": 150, "unit": "ns"},
     }
     monkeypatch.setattr(datasheet_table, "rows", lambda: chosen)
+    monkeypatch.setattr(datasheet_table, "drawn", lambda: ["cotar_core"])
 
 
 def test_worst_and_best_in_either_order(tmp_path, two_rows):
@@ -37,7 +38,7 @@ def test_worst_and_best_in_either_order(tmp_path, two_rows):
     forward = table(read_values(write(tmp_path, lines)))
     backward = table(read_values(write(tmp_path, lines[::-1])))
     assert forward == backward
-    assert "     - 79.5 dB (slow_hot)\n     - 90.9 dB (tt)\n     - core extracted\n     - missed" in forward
+    assert "     - 79.5 dB (slow_hot)\n     - 90.9 dB (tt)\n     - extracted\n     - missed" in forward
     assert "     - 164.7 ns (fast_hot)\n     - 35.2 ns (tt)" in forward
 
 
@@ -45,7 +46,7 @@ def test_met_row(tmp_path, two_rows):
     lines = ["dc_gain,tt,84.7,dB,extracted", "settling,tt,64.7,ns,schematic"]
     text = table(read_values(write(tmp_path, lines)))
     assert text.count("     - met") == 2
-    assert "     - schematic" in text
+    assert "     - cotar_core extracted" in text
 
 
 def test_missing_row_fails(tmp_path, two_rows):
@@ -62,3 +63,10 @@ def test_garbled_files_fail(tmp_path):
         read_values(path)
     with pytest.raises(TableError, match="cannot read"):
         read_values(tmp_path / "missing.csv")
+
+
+def test_markdown_rows_match_the_list_table(tmp_path, two_rows):
+    lines = ["dc_gain,tt,84.7,dB,schematic", "settling,fast_hot,64.7,ns,schematic"]
+    text = table(read_values(write(tmp_path, lines)), markdown=True)
+    assert text.splitlines()[0] == "| Row | Limit | Worst (where) | Best (where) | Label | Status |"
+    assert "| settling | at most 150 ns | 64.7 ns (fast_hot) | 64.7 ns (fast_hot) | cotar_core extracted | met |" in text

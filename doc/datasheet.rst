@@ -1,0 +1,720 @@
+Cotar datasheet
+===============
+
+Cotar is a fully differential, gain-boosted folded-cascode OTA for the switched-capacitor
+input stage of a microcontroller ADC, on IHP SG13G2 with sg13_lv devices and cap_cmim
+capacitors. It runs from 1.08 to 1.32 V over -40 to 105 C, gives at least 80 dB of DC gain
+at every corner, and wakes from power-down to a settled output in the time given below.
+A PMOS input pair folds into NMOS sinks. Every cascode is a regulated cascode in the
+wide-output-swing form, with a source follower in weak inversion between the cascode's
+source and its auxiliary amplifier, so that each current source can sit near its
+saturation voltage. A degenerated sense pair sets the output common mode, and a slow
+difference pair trims it to vcmo. An enable block parks the outputs and holds the
+cascodes off until the bias is ready, so a sample held on the stage survives the wake.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - input
+     - input pair gates, common mode 0.25 V
+   * - outp, outn
+     - output
+     - outp - outn follows +A (inp - inn)
+   * - vcmo
+     - input
+     - output common mode, 0.54 V from the ADC's reference
+   * - iref
+     - input
+     - 10 uA into the pin from a reference mirror, cut off inside Cotar in power-down
+   * - en
+     - input
+     - high enables the amplifier, low powers it down
+
+Operating point
+---------------
+
+The amplifier is specified in a gain-of-2 stage per side with 1 pF of sampling
+capacitance (Cs), 0.5 pF of feedback capacitance (Cf) and 1 pF of load, all cap_cmim, at a
+conversion rate of 2.5 MS/s (400 ns per conversion).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Reason
+   * - input common mode (vcmi)
+     - 0.25 V
+     - the PMOS pair's source sits near 0.85 V at slow_cold, which leaves the tail 0.2 V
+       at 1.08 V
+   * - output common mode (vcmo)
+     - 0.54 V
+     - the middle of the range between the NMOS stack (regulated drain plus cascode) and
+       the PMOS stack, so both output ends keep the same margin at 1.08 V
+   * - output range of each side
+     - 0.29 to 0.79 V
+     - 0.25 V either way about vcmo, the 1.0 Vpp differential row
+   * - feedback factor
+     - 0.29
+     - Cf / (Cf + Cs + Cin), with about 0.15 pF of input capacitance
+   * - reference current
+     - 10 uA
+     - the bias generator copies it to 160 uA of tail, 180 uA per sink and 100 uA per
+       source
+
+The stage resets Cf and shorts the outputs in phase 1 while Cs samples the input, and
+closes Cf around the amplifier in phase 2. The top plates (summing nodes) are released one
+clock before the bottom plates, and the phases never overlap, as the sequencer below makes
+them.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - cotar_bias
+     - self-biased wide-swing masters for the NMOS and PMOS lines, replicas that set vref_n
+       and vref_p, reference cut-off, wake assist into the NMOS master
+   * - cotar_core
+     - PMOS input pair (160u/0.3u each, weak inversion), NMOS sinks with a fixed part and a
+       CMFB share, NMOS and PMOS regulated cascodes, PMOS sources, four auxiliary
+       amplifiers, an rsil link in each cascode gate wire
+   * - cotar_auxn, cotar_auxp
+     - matched followers in weak inversion on the cascode source and on the reference,
+       into a differential pair (cascoded on the NMOS side) whose output drives the
+       cascode gate
+   * - cotar_cmfb
+     - degenerated sense pair into the vcmfb diode, with a slow difference pair that trims
+       it to vcmo
+   * - cotar_enable
+     - pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake
+       assist pulse
+
+In power-down every bias line is clamped, both cascodes of each side are held off through
+the auxiliary amplifiers' clamps, and the outputs are parked at vcmo. When en rises, the
+assist pulse speeds the master that every line follows, a copy of one source finger tells
+when the sources carry their current, the NMOS cascodes are released and 20 to 40 ns later
+the PMOS cascodes and the park, and the CMFB trim stays preset until about 110 ns after
+that.
+
+Performance
+-----------
+
+Every figure in this section comes from one run of ``.ci/run`` on a clean clone at commit
+eb38615, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
+slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
+cotar_core, with its four auxiliary amplifiers, is extracted from its drawn layout
+(capacitance only), and cotar_bias, cotar_cmfb and cotar_enable are schematics with
+estimated wire loads, so a transistor figure is labelled "core extracted". The model row
+compares the model with the transistors at the same corner, and the logic and flow rows
+come from the RTL and the routed sequencer. The swing row is judged at 1.08 V at every
+corner. The table is written by ``python3 scripts/datasheet_table.py`` from that run's
+values (build/signoff/cotar/spec/values.csv). A missed row stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Best (where)
+     - Label
+     - Status
+   * - dc_gain
+     - at least 80 dB
+     - 84.82 dB (slow_hot)
+     - 90.98 dB (tt)
+     - cotar_core extracted
+     - met
+   * - phase_margin
+     - at least 55 deg
+     - 93.22 deg (slow_hot)
+     - 96.07 deg (fast_hot)
+     - cotar_core extracted
+     - met
+   * - settling
+     - at most 150 ns
+     - 57.06 ns (fast_hot)
+     - 29.2 ns (slow_cold)
+     - cotar_core extracted
+     - met
+   * - output_swing
+     - at least 1 Vpp
+     - 1.028 Vpp (slow_hot vdd=1.08)
+     - 1.3 Vpp (slow_cold vdd=1.08)
+     - cotar_core extracted
+     - met
+   * - wake
+     - at most 400 ns
+     - 425 ns (slow_cold)
+     - 321.6 ns (tt)
+     - cotar_core extracted
+     - missed
+   * - supply_current
+     - at most 1000 uA
+     - 485.7 uA (tt)
+     - 485.7 uA (tt)
+     - cotar_core extracted
+     - met
+   * - sleep_current
+     - at most 1 uA
+     - 0.4333 uA (fast_hot)
+     - 0.4333 uA (fast_hot)
+     - cotar_core extracted
+     - met
+   * - offset_sigma
+     - at most 2 mV
+     - 0.9386 mV (tt, sigma of 30 samples)
+     - 0.9386 mV (tt, sigma of 30 samples)
+     - cotar_core extracted
+     - met (stretch)
+   * - dc_gain_typical
+     - at least 90 dB
+     - 90.98 dB (tt)
+     - 90.98 dB (tt)
+     - cotar_core extracted
+     - met (stretch)
+   * - dc_gain_mismatch
+     - at least 80 dB
+     - 84.43 dB (slow_hot sample 10)
+     - 91.09 dB (tt sample 1)
+     - cotar_core extracted
+     - met
+   * - function_typical
+     - at most 0.1 % of 1 V
+     - 0.0361 % of 1 V (tt)
+     - 0.0361 % of 1 V (tt)
+     - cotar_core extracted
+     - met
+   * - function
+     - at most 0.1 % of 1 V
+     - 0.05536 % of 1 V (fast_hot)
+     - 0.02976 % of 1 V (slow_cold)
+     - cotar_core extracted
+     - met
+   * - boost_n_stability
+     - at least 50 deg
+     - 62.2 deg (slow_cold)
+     - 64.55 deg (fast_hot)
+     - cotar_core extracted
+     - met
+   * - boost_p_stability
+     - at least 50 deg
+     - 59.55 deg (slow_cold)
+     - 64.22 deg (slow_hot)
+     - cotar_core extracted
+     - met
+   * - cmfb_stability
+     - at least 50 deg
+     - 53 deg (fast_hot)
+     - 84.36 deg (slow_cold)
+     - cotar_core extracted
+     - met
+   * - startup
+     - at most 1000 ns
+     - 353.1 ns (slow_cold)
+     - 143.2 ns (tt)
+     - cotar_core extracted
+     - met
+   * - model_settling
+     - at most 15 %
+     - 4.143 % (slow_hot)
+     - 2.622 % (tt)
+     - model against core extracted
+     - met
+   * - logic_bench
+     - at most 0
+     - 0 (one run)
+     - 0 (one run)
+     - RTL in Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0 (one run)
+     - 0 (one run)
+     - RTL in Icarus
+     - met
+   * - flow_setup_slow
+     - at least 0 ns
+     - 1.152 ns (one run)
+     - 1.152 ns (one run)
+     - routed netlist
+     - met
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.413 ns (one run)
+     - 0.413 ns (one run)
+     - routed netlist
+     - met
+   * - flow_setup_fast
+     - at least 0 ns
+     - 2.704 ns (one run)
+     - 2.704 ns (one run)
+     - routed netlist
+     - met
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.149 ns (one run)
+     - 0.149 ns (one run)
+     - routed netlist
+     - met
+   * - flow_routing
+     - at most 0
+     - 0 (one run)
+     - 0 (one run)
+     - routed netlist
+     - met
+   * - wake_held_sample
+     - at most 0.1 %
+     - 0.07156 % (slow_hot)
+     - 0.0623 % (slow_cold)
+     - cotar_core extracted
+     - met
+
+The same run judged ``signoff/cotar_core.toml``, the drawn core alone at tt, slow_cold and
+fast_hot, with DRC clean, LVS matched and SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row of the drawn core
+     - Limit
+     - Figure
+     - Label
+   * - boost_n_margin
+     - at least 50 deg
+     - 62.2 deg (slow_cold), 64.6 deg best
+     - extracted
+   * - latchup_tie_distance (LU.b)
+     - at most 20 um
+     - 16.4 um
+     - drawn GDS
+   * - wide_metal_spacing
+     - at least 0 um
+     - 0.16 um
+     - drawn GDS
+
+The benches print more figures beside the rows. These are from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - output resistance, NMOS side (Mohm)
+     - 39.9
+     - 43.4
+     - 22.6
+     - 21.9
+   * - output resistance, PMOS side (Mohm)
+     - 49.7
+     - 28.8
+     - 33.1
+     - 54.8
+   * - NMOS boost loop crossover (MHz)
+     - 32.4
+     - 39.6
+     - 25.3
+     - 26.9
+   * - PMOS boost loop crossover (MHz)
+     - 46.4
+     - 53.5
+     - 36.4
+     - 39.1
+   * - slew rate of the differential output (V/us)
+     - 86.9
+     - 80.8
+     - 70.9
+     - 87.1
+   * - enabled supply current (uA)
+     - 485.7
+     - 458.5
+     - 464.8
+     - 513.3
+   * - sources ready after en (ns)
+     - 38.4
+     - 64.6
+     - 49.3
+     - 30.2
+   * - lowest summing node during the wake (V)
+     - 0.104
+     - -0.043
+     - 0.120
+     - 0.082
+   * - largest phase-edge excursion in the function bench (V)
+     - 0.051
+     - 0.033
+     - 0.041
+     - 0.071
+   * - common-mode error at the swing ends (mV)
+     - -15.4
+     - -30.3
+     - -10.9
+     - -10.7
+
+The slew rate is the model bench's (steepest 1 ns of a 0.9 V step in the stage), and the
+enabled supply current at corners other than tt comes from the same bench's supply deck.
+The swing bench refused one level at tt for want of an operating point, and its range there
+is the one proven on solved levels (finding M3 of the design review).
+
+Known limits:
+
+- The wake row is missed at slow_cold, 425.0 ns against 400 ns. The output common mode is
+  the last signal to settle, because the CMFB trim is preset to a value up to 70 mV of
+  common mode from its final one at that corner. Four attempts are recorded in Design
+  failures.
+- At the range crossings outside the four corners (runs/crossings.txt, same commit) the
+  gain is at least 81.0 dB, but the wake takes up to 475 ns (ss with bcs passives, 1.08 V,
+  105 C). The level shift still carries iref through an rppd (finding N4 of the design
+  review), which costs 2.5 dB of gain at ss with bcs resistors.
+
+Curves
+------
+
+All curves are from the same run, core extracted.
+
+.. figure:: open_loop.png
+
+   Open-loop gain (solid) and phase (dashed) in the stage's phase 2 load, at tt and
+   slow_hot.
+
+.. figure:: step.png
+
+   The 0.5 V differential step in phase 2 at each corner, with time counted from the step.
+
+.. figure:: wake.png
+
+   Wake from power-down with 0.25 V held on the stage, with time counted from en.
+
+.. figure:: swing.png
+
+   Incremental gain against the differential output level at 1.08 V. Each curve ends at
+   the first level below 66 dB or without a solved operating point.
+
+.. figure:: function.png
+
+   Six conversions after a wake at tt, with the sequencer co-simulated.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the output noise of phase 2 is a continuous-time
+estimate. benches/noise.spice holds the stage in phase 2 with noiseless bench servos and
+integrates the differential output noise from 1 kHz to 10 GHz.
+
+.. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit eb38615, core extracted)
+   :header-rows: 1
+
+   * - Corner
+     - output_noise_uv (rms, differential)
+     - ktc_output_uv
+   * - tt
+     - 400
+     - 129
+   * - slow_cold
+     - 325
+     - 113
+   * - slow_hot
+     - 435
+     - 145
+   * - fast_hot
+     - 507
+     - 145
+
+The sampled kT/C noise of the two Cs pairs, referred to the output, is printed beside it
+(ktc_output_uv). The amplifier's noise in phase 2 is about three times larger, because it
+reaches the output with the noise gain of 1/beta, about 3.4, over the closed-loop
+bandwidth. No breakdown by device was run. It is the figure to budget in the ADC.
+
+Model
+-----
+
+model/cotar_model.sv is a real-number model of the amplifier in its gain-of-2 stage for
+chip-level simulation. While amplify is high the differential output moves toward
+2 vin / (1 + 1/(A beta)), where vin is the input held at the fall of sample, with the time
+constant 1 / (2 pi f_p (1 + A beta)) and never faster than the slew limit. While sample
+alone is high the outputs are shorted, and until wake_ns after en rises they stay parked.
+The supply current is supply_ua when enabled and sleep_ua in power-down.
+
+The model bench takes every parameter from the transistors at the corner it runs at, with
+the core extracted, and compares the settling of the step bench's 0.5 V step with the
+model's own step. The pole is the one whose closed-loop step settles as a 20 mV transistor
+step does, not the ac run's, because the boost loops leave a slow part in the step that the
+open-loop gain-bandwidth does not show (finding M1 of the design review). The ac run's pole
+is printed beside it.
+
+.. list-table:: Model bench, same run as the performance table
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain_db
+     - 90.98
+     - 90.17
+     - 84.82
+     - 86.78
+   * - pole_hz (used)
+     - 2887
+     - 4063
+     - 4839
+     - 3022
+   * - ac_pole_hz (printed only)
+     - 4000
+     - 4786
+     - 5941
+     - 5799
+   * - slew_v_per_us
+     - 86.9
+     - 80.8
+     - 70.9
+     - 87.1
+   * - wake_ns
+     - 321.6
+     - 425.0
+     - 389.6
+     - 375.8
+   * - supply_ua
+     - 485.7
+     - 458.5
+     - 464.8
+     - 513.3
+   * - sleep_ua
+     - 0.0035
+     - 0.0003
+     - 0.046
+     - 0.433
+   * - transistor step settling (ns)
+     - 36.56
+     - 29.20
+     - 45.09
+     - 57.06
+   * - model step settling (ns)
+     - 35.60
+     - 28.33
+     - 43.22
+     - 55.03
+   * - settle_error_pct
+     - 2.62
+     - 2.98
+     - 4.14
+     - 3.56
+
+``make burst`` runs 200 conversions on the model in 20 bursts of 10, one burst every 20 us,
+driven by the sequencer with a wake count of 80 clocks. runs/burst.txt records its command
+and the tt parameters it used (from the model bench at commit c1f7d5a, whose tt figures
+equal those above). It gives a worst error of 0.0041% of 1 V against twice the held input,
+a mean supply current of 106.9 uA over the duty cycle and 400 us of simulated time (model).
+
+Sequencer
+---------
+
+rtl/cotar_seq.sv runs the stage for the ADC from a 200 MHz clock. On start it raises en,
+waits a programmable number of clocks for the wake, runs a burst of conversions and powers
+the amplifier down again. Its outputs come straight from registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 200 MHz
+   * - rst
+     - input
+     - synchronous reset, active high
+   * - start
+     - input
+     - starts a burst when the sequencer is idle, ignored while busy
+   * - wake_count[7:0]
+     - input
+     - clocks from en to the first phase 1, at least one
+   * - burst_length[7:0]
+     - input
+     - conversions in a burst, zero is read as one
+   * - en
+     - output
+     - amplifier enable
+   * - sample_top
+     - output
+     - phase 1 on the summing-node switches (top plates)
+   * - sample_bottom
+     - output
+     - phase 1 on the input, Cf reset and output short switches (bottom plates)
+   * - amplify
+     - output
+     - phase 2
+   * - done
+     - output
+     - one clock at the end of each phase 2, when the output is valid
+   * - busy
+     - output
+     - high from start until en falls
+
+.. list-table:: Conversion timing, in clocks of 5 ns
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+   * - sample_bottom high (phase 1)
+     - 35
+   * - sample_top falls before sample_bottom
+     - 1
+   * - gap before and after phase 2
+     - 3
+   * - amplify high (phase 2)
+     - 39
+   * - one conversion
+     - 80
+
+The flow bench (scripts/flow.tcl) takes the sequencer through the kit's stock OpenROAD flow
+and times the routed netlist with OpenSTA, one Liberty corner at a time, with a 5% derate
+(early 0.95, late 1.05). The flow's own LVS step fails as installed and is left out. In the
+same run it gave 276 cells (3,820 um2) after synthesis and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner (1.08 V, 125 C)
+     - Fast corner (1.32 V, -40 C)
+   * - worst setup slack
+     - 1.152 ns
+     - 2.704 ns
+   * - worst hold slack
+     - 0.413 ns
+     - 0.149 ns
+   * - least non-overlap of the phase outputs
+     - 14.88 ns
+     - 14.96 ns
+
+No violation is left after detailed routing. The logic bench checks the sequencer alone
+and with the model (no failed check), and the reset test in Icarus sees no unknown output
+after reset.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Source
+   * - cotar_core with its four auxiliary amplifiers
+     - 116.06 um x 172.13 um
+     - 19,978 um2
+     - drawn GDS (layout/cotar_core.py)
+   * - cotar_bias, cotar_cmfb, cotar_enable
+     - not drawn
+     -
+     - schematic
+
+.. figure:: cotar_core.png
+
+   The drawn core with its four auxiliary amplifiers.
+
+Changes from the published circuit
+----------------------------------
+
+The regulated cascode of Sackinger and Guggenbuhl raises the output resistance of a
+cascode by the gain A of an auxiliary amplifier that holds the current source's drain
+still:
+
+.. math::
+
+   R_{out} \approx g_{m,c}\, r_{o,c}\, r_{o,s}\, (1 + A)
+
+where c is the cascode and s the current source. In its plain form the auxiliary amplifier
+is one common-source device whose gate is the source's drain, so that drain sits at a full
+Vgs of that device, 0.4 V or more, far above the source's saturation voltage. The
+wide-output-swing form that we start from (Dikshit and Harijan, Design and Analysis of Low
+Power Low Voltage Regulated Cascode Current Mirror, section on the wide output swing
+regulated cascode current mirror) puts a PMOS source follower in weak inversion between
+that drain and the amplifier, so the drain sits at
+
+.. math::
+
+   V_{DS,s} = V_{GS,a} - V_{SG,f}
+
+with a the amplifier device and f the follower. That circuit is a single mirror at 1 V in a
+0.18 um process with a threshold of 0.44 V. Cotar uses it for both loads of a fully
+differential folded cascode on SG13G2, and four things change.
+
+Supply and stack
+  Each output swings 0.25 V either way about vcmo at 1.08 V, with a source, a PMOS cascode,
+  an NMOS cascode and a sink in the stack. The output's range is
+
+  .. math::
+
+     V_{ref,n} + V_{DSsat,cn} \le V_{out} \le V_{DD} - V_{ref,p} - V_{SDsat,cp}
+
+  and with the regulated drains at about 4.5 kT/q and each cascode at about 4 kT/q, the
+  window at 105 C (kT/q = 32.5 mV) is 1.08 - 2 x (0.15 + 0.13) = 0.52 V a side, just over
+  the 0.5 V that the 1.0 Vpp row needs. The published mirror has a single stack and a whole
+  supply for it. Every device of the stack therefore runs in or near weak inversion, and
+  the drains are regulated to a voltage that follows kT/q, not to a fixed shift.
+
+Threshold and the reverse short-channel effect
+  In SG13G2 the NMOS threshold falls from about 0.5 V at 0.13 um to about 0.2 V at 10 um.
+  A shift of V_GS,a - V_SG,f is then set by the two lengths as much as by the currents, and
+  it moves with the NMOS and PMOS corners independently (fs against sf). The auxiliary
+  input is therefore a differential pair, not a single device. One input takes the cascode
+  source through a follower, the other takes a reference through a matched follower, so
+  the shifts cancel and
+
+  .. math::
+
+     V_{DS,s} = V_{ref,n}
+
+  The lengths now only set the pair's own headroom. Its tail sits at
+  V_ref,n + V_SG,f - V_GS,a, so the followers are short (0.13 um, high threshold, in their
+  own wells with no body effect) and the pair is long (2 um, low threshold). The pair,
+  its cascode and its tail must fit under the cascode gate, which is the amplifier's
+  output at V_ref,n + V_GS,cn. With a fast NMOS at 105 C and 1.08 V that gate is only
+  0.48 V, which set the width of the NMOS cascodes (Design failures, section "Gain at fs,
+  1.08 V, 105 C").
+
+Follower current set by the boost loop's pole
+  In the mirror the follower can run at nanoamps. Here it sits inside the boost loop, whose
+  crossover f_b must lie above the main loop's (Bult and Geelen), so the follower's pole on
+  the pair's gate must lie about five times higher:
+
+  .. math::
+
+     \frac{g_{m,f}}{2 \pi C_{g,a}} \ge 5 f_b, \qquad
+     g_{m,f} = \frac{I_f}{n\,U_T}
+     \;\Rightarrow\;
+     I_f \ge 2 \pi \cdot 5 f_b \, C_{g,a}\, n\, U_T
+
+  With f_b = 35 MHz, C_g,a = 50 fF (the 3u/2u pair device and its wiring), n = 1.3 and
+  U_T = 32.5 mV at 105 C, I_f must be at least 2.3 uA. The followers run at about 5 uA.
+
+Replica reference
+  Over -40 to 105 C, V_GS(n) - V_SG(p) drifts by about 45 mV, while the sinks' saturation
+  voltage moves from 121 mV to 185 mV. A fixed shift would push the sinks into triode at one
+  end or waste the swing at the other. cotar_bias makes vref_n from a replica sink at the
+  sinks' own current density, under a cascode at an eighth of its density, which adds
+  n kT/q ln 8 (about 70 mV at 27 C), so vref_n rises with temperature as the saturation
+  voltage does. vref_p is its mirror image from vdd.

@@ -35,6 +35,8 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 | cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode |
 | cotar_cmfb | cells/cotar_cmfb.spice | degenerated sense pair into the vcmfb diode, with a slow difference amplifier that trims it |
 | cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake-assist pulse |
+| cotar_seq | rtl/cotar_seq.sv | burst sequencer: enable, wake count, non-overlapping phases with the top plates released first, power-down |
+| cotar_model | model/cotar_model.sv | real-number model of the amplifier in its gain-of-2 stage |
 
 cotar_core is drawn with its four auxiliary amplifiers as one cell by layout/cotar_core.py,
 which places the kit's PCells and takes every size from the three netlists. The other blocks
@@ -116,65 +118,90 @@ error against twice the held input, the mean supply current and the simulated ti
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 2256e94, at
+The datasheet, doc/datasheet.rst, describes Cotar for a chip team: pins, operating point,
+every row with its worst and best figure, the main curves, noise, the model, the sequencer,
+the area and what changed from the published circuit.
+
+Every figure below comes from one run of `.ci/run` on a clean clone at commit eb38615, at
 the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
 fast_hot). In `signoff/cotar.toml` cotar_core is extracted from its drawn layout
 (capacitance only) and cotar_bias, cotar_cmfb and cotar_enable are schematics with
-estimated wire loads, so every row there is labelled "core extracted". signoff prints these
-rows as "on the schematic", because part of the circuit is not drawn. Only the rows marked
-met are met; the others are on `signoff/pending`.
+estimated wire loads. signoff prints these rows as "on the schematic", because part of the
+circuit is not drawn. The table is written by `python3 scripts/datasheet_table.py --markdown`
+from that run's build/signoff/cotar/spec/values.csv. Only the rows marked met are met; the
+others are on `signoff/pending`.
 
-| Row | Limit | Worst (corner) | Best | Label | Status |
+| Row | Limit | Worst (where) | Best (where) | Label | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 84.66 dB (slow_hot) | 90.94 dB (tt) | core extracted | met |
-| dc_gain_typical (stretch) | at least 90 dB | 90.94 dB (tt) | | core extracted | met |
-| dc_gain_mismatch, 10 fixed-seed samples per corner | at least 80 dB | 84.21 dB (slow_hot, sample 5) | 91.28 dB | core extracted | met |
-| phase_margin | at least 55 deg | 94.6 deg (slow_hot) | 97.8 deg (fast_hot) | core extracted | met |
-| settling, 0.5 V step to 0.1% | at most 150 ns | 64.7 ns (fast_hot) | 35.2 ns | core extracted | met |
-| output_swing at 1.08 V | at least 1.0 Vpp | 1.055 Vpp (slow_hot) | 1.3125 Vpp | core extracted | met |
-| wake, from en to 0.1% with bias and CMFB | at most 400 ns | 426.1 ns (slow_cold) | 321.5 ns (tt) | core extracted | missed at slow_cold |
-| wake_held_sample (project row) | at most 0.1% | 0.056% (slow_hot) | 0.048% | core extracted | met |
-| supply_current | at most 1000 uA | 485.7 uA (tt) | | core extracted | met |
-| sleep_current | at most 1 uA | 0.433 uA (fast_hot) | | core extracted | met |
-| offset_sigma (stretch), 30 samples | at most 2 mV | 0.958 mV (tt) | | core extracted | met |
-| function_typical | at most 0.1% | 0.0219% (tt) | | core extracted | met |
-| function | at most 0.1% | 0.0388% (fast_hot) | 0.0156% | core extracted | met |
-| boost_n_stability | at least 50 deg | 64.4 deg (slow_cold) | 67.4 deg | core extracted | met |
-| boost_p_stability | at least 50 deg | 59.6 deg (slow_cold) | 64.3 deg | core extracted | met |
-| cmfb_stability, at 0 and 0.25 V per side | at least 50 deg | 55.6 deg (fast_hot) | 84.6 deg | core extracted | met |
-| startup, 1 us supply ramp | at most 1000 ns | 353.0 ns (slow_cold) | 156.7 ns | core extracted | met |
-| model_settling, logic and flow rows | | | | | not built: no model, sequencer or flow yet |
+| dc_gain | at least 80 dB | 84.82 dB (slow_hot) | 90.98 dB (tt) | cotar_core extracted | met |
+| phase_margin | at least 55 deg | 93.22 deg (slow_hot) | 96.07 deg (fast_hot) | cotar_core extracted | met |
+| settling | at most 150 ns | 57.06 ns (fast_hot) | 29.2 ns (slow_cold) | cotar_core extracted | met |
+| output_swing | at least 1 Vpp | 1.028 Vpp (slow_hot vdd=1.08) | 1.3 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
+| wake | at most 400 ns | 425 ns (slow_cold) | 321.6 ns (tt) | cotar_core extracted | missed |
+| supply_current | at most 1000 uA | 485.7 uA (tt) | 485.7 uA (tt) | cotar_core extracted | met |
+| sleep_current | at most 1 uA | 0.4333 uA (fast_hot) | 0.4333 uA (fast_hot) | cotar_core extracted | met |
+| offset_sigma | at most 2 mV | 0.9386 mV (tt, sigma of 30 samples) | 0.9386 mV (tt, sigma of 30 samples) | cotar_core extracted | met (stretch) |
+| dc_gain_typical | at least 90 dB | 90.98 dB (tt) | 90.98 dB (tt) | cotar_core extracted | met (stretch) |
+| dc_gain_mismatch | at least 80 dB | 84.43 dB (slow_hot sample 10) | 91.09 dB (tt sample 1) | cotar_core extracted | met |
+| function_typical | at most 0.1 % of 1 V | 0.0361 % of 1 V (tt) | 0.0361 % of 1 V (tt) | cotar_core extracted | met |
+| function | at most 0.1 % of 1 V | 0.05536 % of 1 V (fast_hot) | 0.02976 % of 1 V (slow_cold) | cotar_core extracted | met |
+| boost_n_stability | at least 50 deg | 62.2 deg (slow_cold) | 64.55 deg (fast_hot) | cotar_core extracted | met |
+| boost_p_stability | at least 50 deg | 59.55 deg (slow_cold) | 64.22 deg (slow_hot) | cotar_core extracted | met |
+| cmfb_stability | at least 50 deg | 53 deg (fast_hot) | 84.36 deg (slow_cold) | cotar_core extracted | met |
+| startup | at most 1000 ns | 353.1 ns (slow_cold) | 143.2 ns (tt) | cotar_core extracted | met |
+| model_settling | at most 15 % | 4.143 % (slow_hot) | 2.622 % (tt) | model against core extracted | met |
+| logic_bench | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
+| logic_reset | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
+| flow_setup_slow | at least 0 ns | 1.152 ns (one run) | 1.152 ns (one run) | routed netlist | met |
+| flow_hold_slow | at least 0 ns | 0.413 ns (one run) | 0.413 ns (one run) | routed netlist | met |
+| flow_setup_fast | at least 0 ns | 2.704 ns (one run) | 2.704 ns (one run) | routed netlist | met |
+| flow_hold_fast | at least 0 ns | 0.149 ns (one run) | 0.149 ns (one run) | routed netlist | met |
+| flow_routing | at most 0 | 0 (one run) | 0 (one run) | routed netlist | met |
+| wake_held_sample | at most 0.1 % | 0.07156 % (slow_hot) | 0.0623 % (slow_cold) | cotar_core extracted | met |
 
 The same run judged `signoff/cotar_core.toml`, the drawn core alone at tt, slow_cold and
 fast_hot: DRC and LVS clean, and SIGNOFF PASS.
 
 | Row of the drawn core | Limit | Figure | Label |
 |---|---|---|---|
-| boost_n_margin | at least 50 deg | 64.4 deg (slow_cold), 67.4 deg best | extracted |
-| latchup_tie_distance (LU.b) | at most 20 um | 15.8 um | drawn GDS |
+| boost_n_margin | at least 50 deg | 62.2 deg (slow_cold), 64.6 deg best | extracted |
+| latchup_tie_distance (LU.b) | at most 20 um | 16.4 um | drawn GDS |
 | wide_metal_spacing | at least 0 um | 0.16 um | drawn GDS |
-| area, reported | not bound | 116.06 um x 171.53 um, 19,908 um2 | drawn GDS |
+| area, reported | not bound | 116.06 um x 172.13 um, 19,978 um2 | drawn GDS |
 
 Figures the benches print beside the rows, from the same run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| rout_n_mohm, NMOS side | 39.5 | 44.2 | 21.9 | 17.5 |
+| rout_n_mohm, NMOS side | 39.9 | 43.4 | 22.6 | 21.9 |
 | rout_p_mohm, PMOS side | 49.7 | 28.8 | 33.1 | 54.8 |
-| input_cm_v in the step bench | 0.2501 | 0.2500 | 0.2500 | 0.2502 |
+| input_cm_v in the step bench | 0.2500 | 0.2500 | 0.2500 | 0.2501 |
 | wake ready_ns, sources ready after en | 38.4 | 64.6 | 49.3 | 30.2 |
-| wake sum_min_v, lowest summing node | 0.105 | -0.041 | 0.120 | 0.083 |
-| swing cm_error at the ends found, mV | -15.8 | -31.7 | -11.2 | -10.8 |
+| wake sum_min_v, lowest summing node | 0.104 | -0.043 | 0.120 | 0.082 |
+| swing cm_error at the ends found, mV | -15.4 | -30.3 | -10.9 | -10.7 |
+| swing unsolved_points | 1 | 0 | 0 | 0 |
+| function excursion_v, largest phase-edge excursion | 0.051 | 0.033 | 0.041 | 0.071 |
+| model pole_hz (used) and ac_pole_hz | 2887, 4000 | 4063, 4786 | 4839, 5941 | 3022, 5799 |
 
-The lowest cascode current during the step is in runs/cascode.txt (schematic), and the
-crossings of the supply and temperature ranges are in runs/crossings.txt. CI took 20 min
-28 s on 8 cores for that run.
+The flow bench gave 1.152 ns of setup and 0.413 ns of hold slack at the slow corner, 2.704
+and 0.149 ns at the fast corner, no violation after routing, and 14.88 ns of non-overlap at
+the phase outputs at the slow corner. `make burst` (runs/burst.txt, model) gave a worst
+conversion error of 0.0041% of 1 V and 106.9 uA of mean supply current over 200
+conversions in 20 bursts. The lowest cascode current during the step is in
+runs/cascode.txt (schematic), and the crossings of the supply and temperature ranges are in
+runs/crossings.txt. CI took 34 min on 8 cores for that run, with a crossings run beside it.
 
-The wake plot shows the differential output of the wake bench at each corner, and the
-function plot the six conversions of the function bench at tt, up to the end of the last
-phase 2. The layout picture is the drawn core.
+The plots come from the same run: the open-loop gain and phase, the step and the wake at
+each corner, the swing curve at 1.08 V, the six conversions of the function bench at tt and
+the drawn core.
+
+![Open-loop gain and phase](doc/open_loop.png)
+
+![Step in phase 2](doc/step.png)
 
 ![Wake from power-down](doc/wake.png)
+
+![Gain against output level](doc/swing.png)
 
 ![Six conversions at typical](doc/function.png)
 
@@ -193,6 +220,11 @@ Two make targets serve day-to-day work:
   and on `signoff/cotar.toml`, each whole.
 - `make gds`, `make drc` and `make layout-png` draw the core into `build/gds/`, run the kit's
   DRC deck on it, and write doc/cotar_core.png.
+- `make logic` runs the sequencer's self-checking bench with the model and its reset test in
+  Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow and times it
+  at the slow and fast corners (both are also benches of `signoff/cotar.toml`).
+- `signoff sim signoff/cotar.toml noise --corner tt` prints the phase 2 output noise, a
+  continuous-time estimate from .noise that no row binds, so `signoff run` leaves it out.
 
 Longer records are make targets whose last output is kept in `runs/`:
 
@@ -203,7 +235,7 @@ Longer records are make targets whose last output is kept in `runs/`:
 | `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
 | `make burst` | runs/burst.txt | 200 duty-cycled conversions on the model, driven by the sequencer |
 | `make crossings` | runs/crossings.txt | the shortest bench of each block (ac, boost, cmfb, supply and wake) at the nine range crossings, with no mismatch, and each row that applies there |
-| `make plots` | doc/wake.png, doc/function.png | waveforms of the last `signoff run` |
+| `make plots` | doc/open_loop.png, doc/step.png, doc/wake.png, doc/swing.png, doc/function.png | curves of the last `signoff run` |
 
 `scripts/crossings.py` adds the crossings to a configuration of its own in `build/crossings/`,
 which includes `signoff/cotar.toml`, so CI never runs them. The target fails when a row is
@@ -226,8 +258,18 @@ capacitance-only extraction, the NMOS boost margin at tt, slow_cold and fast_hot
 kit rules that `scripts/kit_rules.py` measures on the GDS (the largest distance from N+
 outside a well to a substrate tie, and the smallest space beside a wide line on Metal1 to
 Metal5 and TopMetal2). Each configuration lists its planted faults, whose patches are in
-tests/faults/.
+tests/faults/:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| auxn_inputs_swapped | the auxn pair's inputs swapped, so the boost loop feeds back positively | dc_gain |
+| auxn_compensation_oversized | the auxn compensation device drawn 15 um by 15 um instead of 1.5 um by 1.5 um, which slows the boost loop and the step and moves the model's pole | settling |
+| pair_drain_wrong_fold | in the layout script, one input device's drains on the other fold node | lvs (signoff/cotar_core.toml) |
+| seq_gap_after_short | the sequencer's gap after phase 2 counted one clock short | logic_bench |
 
 The tools come from the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`
-and its Icarus Verilog bridge, Icarus Verilog, KLayout with the kit's PCells, `signoff`, Tcl
-and Python 3. `.ci/run` builds a Python venv with pytest and the klayout module in `build/`.
+and its Icarus Verilog bridge, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the
+OpenROAD flow scripts in `$FLOW_HOME`, KLayout with the kit's PCells, `signoff`, Tcl and
+Python 3. `.ci/run` checks for them, installs Tcl and Icarus Verilog from Debian's packages
+where they are missing, and builds a Python venv with pytest and the klayout module in
+`build/`.
