@@ -82,26 +82,32 @@ def sanitise(name):
 
 
 # MEASUREMENT
+def band_volts(spec, value):
+    if not spec.relative:
+        return spec.band
+    reference = value[-1] if spec.final is None else spec.final
+    return spec.band / 100 * abs(reference)
+
+
 def measure(waveform, path, spec, start):
     if spec.name == "time" or spec.name not in waveform:
         names = ", ".join(name for name in waveform if name != "time")
         raise UsageError(f"{path}: no column '{spec.name}' (columns: {names})")
     value = waveform[spec.name]
-    volts = spec.band
-    if spec.relative:
-        reference = value[-1] if spec.final is None else spec.final
-        volts = spec.band / 100 * abs(reference)
+    volts = band_volts(spec, value)
     try:
         return settle_time(waveform["time"], value, start, volts, spec.direction, spec.final)
     except SettleError as error:
         raise SettleError(f"{spec.name}: {error}") from None
 
 
-def step(arguments):
+def step_signal(arguments):
     value, relative = arguments.band
-    spec = Signal(
-        arguments.signal, value, relative, DIRECTIONS[arguments.direction], arguments.final
-    )
+    return Signal(arguments.signal, value, relative, DIRECTIONS[arguments.direction], arguments.final)
+
+
+def step(arguments):
+    spec = step_signal(arguments)
     waveform = read(arguments.file)
     seconds = measure(waveform, arguments.file, spec, arguments.start)
     return [(arguments.figure, seconds * 1e9)], None

@@ -12,9 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import SettleError, WaveformError, read, settle_time, slew_rate  # noqa: E402
+from measure import SettleError, WaveformError, read, slew_rate  # noqa: E402
 from measure.settle import value_at  # noqa: E402
-from measure.__main__ import DIRECTIONS, UsageError, parser  # noqa: E402
+from measure.__main__ import UsageError, band_volts, measure, parser, step_signal  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "cotar.toml"
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
@@ -160,30 +160,20 @@ def step_rule():
         raise BenchError(f"the step bench's post line: {error}") from None
 
 
-def signal(path, rule):
-    waveform = read(path)
-    if rule.signal not in waveform:
-        raise BenchError(f"{path}: no column '{rule.signal}'")
-    value = waveform[rule.signal]
-    band, relative = rule.band
-    if relative:
-        band = band / 100 * abs(value[-1] if rule.final is None else rule.final)
-    return waveform["time"], value, band
-
-
 def settle_ns(path, rule):
-    time, value, band = signal(path, rule)
-    seconds = settle_time(time, value, rule.start, band, DIRECTIONS[rule.direction], rule.final)
-    return seconds * 1e9
+    return measure(read(path), path, step_signal(rule), rule.start) * 1e9
 
 
 def settling_pole_hz(path, rule, gain):
     # The dominant pole of a single-pole amplifier whose closed-loop step settles into the
     # band in the time that the transistors take.
-    time, value, band = signal(path, rule)
-    final = value[-1] if rule.final is None else rule.final
-    step = abs(final - value_at(time, value, rule.start))
-    tau = settle_ns(path, rule) * 1e-9 / math.log(step / band)
+    waveform = read(path)
+    spec = step_signal(rule)
+    seconds = measure(waveform, path, spec, rule.start)
+    value = waveform[spec.name]
+    final = value[-1] if spec.final is None else spec.final
+    step = abs(final - value_at(waveform["time"], value, rule.start))
+    tau = seconds / math.log(step / band_volts(spec, value))
     return 1 / (2 * math.pi * tau * (1 + gain * BETA))
 
 
@@ -266,6 +256,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, SettleError, WaveformError, OSError) as error:
+    except (BenchError, SettleError, UsageError, WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
