@@ -6,7 +6,7 @@ CONFIG := signoff/cotar.toml
 all: function
 
 # Main job: the whole circuit woken from power-down in the gain-of-2 stage at typical
-function: cosim
+function: gds cosim
 	signoff sim $(CONFIG) function --corner tt
 
 # What CI runs
