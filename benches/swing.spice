@@ -32,85 +32,103 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
 .control
 * RANGE
-* Each end grows from zero in 20 mV steps of differential output until the gain first drops
-* below 66 dB, and the last step is then halved four times, to 1.25 mV. The sweep stops at
-* 0.9 V each way, far beyond what 1.08 V allows. Every step solves a new operating point,
-* which is what the run's time goes on. Every vector is made before the first analysis, so
-* it stays in the constant plot and is seen from each new one.
-* A failed operating point falls back to a transient one, which leaves the 1 F servo where it
-* started, at a wrong level with any gain. Each level is therefore solved first and kept
-* only if the servo's hold node equals its error node, as it must at DC. A level with no
-* solution counts as below 66 dB, so the figure is the range proven on solved points, and
-* unsolved_points tells how many levels were refused.
+* Each end is one DC sweep of vtarget from zero to 0.9 V in 1.25 mV steps, every point
+* starting from the one before. A fresh operating point at each level failed on the schematic
+* at slow_cold and at 0.6 V on the extracted core at tt, and ngspice's transient fallback
+* leaves the 1 F servo where it started. A level is therefore used only where the hold node
+* equals the error node, and an unsolved or missing level counts as below 66 dB.
+* The gain at each level is the central difference d(outp - outn)/d(sump - sumn) over the two
+* neighbouring levels, across which the input moves by 1.25 uV at 66 dB. That input difference
+* is -v(hold) through the servo's linear sources, so Newton's last update of it stays below vntol
+* (0.1 uV, as hold is under 0.1 mV) and the error left after that update is far smaller. On the
+* same levels the gain agreed with an ac at 10 Hz to 0.01 dB at every corner, which is 0.1 mV of
+* output at the ends.
+save v(outp) v(outn) v(sump) v(sumn) v(hold) v(err) v(vcmo)
+let step=1.25e-3
+let stop=0.9
+let expected=floor(stop/step+0.5)+1
+
+* Made before the first analysis, so they stay in the constant plot
 let upper=0
 let lower=0
-let edge=0
-let level=0
-let width=0
-let point_level=0
-let point_gain=0
 let unsolved_points=0
+let solved_points=0
+let cm_error_high_mv=0
+let cm_error_low_mv=0
+let last=0
+let signed_step=0
+let points=0
+let k=0
+let edge=0
+let edge_index=0
+let holding=0
+let level=0
+let rise=0
+let slope=0
+let gain=0
 echo "level_v gain_db" > swing_curve.txt
+
 foreach side 1 -1
-  let edge=0
-  let level=0.02
-  while level < 0.905
-    let point_level=$side*level
-    alter vtarget dc=point_level
-    op
-    if abs(v(hold)-v(err)) > 1e-3
-      let unsolved_points=unsolved_points+1
-      break
-    end
-    ac lin 1 10 10
-    let point_gain=db(v(outp)-v(outn))
-    echo "$&point_level $&point_gain" >> swing_curve.txt
-    if point_gain < 66
-      break
-    end
-    let edge=level
-    let level=level+0.02
-  end
-  let width=0.02
-  repeat 4
-    let width=width/2
-    let point_level=$side*(edge+width)
-    alter vtarget dc=point_level
-    op
-    if abs(v(hold)-v(err)) > 1e-3
+  let last=$side*stop
+  let signed_step=$side*step
+  dc vtarget 0 $&last $&signed_step
+
+  * SOLVED LEVELS
+  let points=length(v(outp))
+  let outd=v(outp)-v(outn)
+  let input=v(sump)-v(sumn)
+  let servo=abs(v(hold)-v(err))
+  let cm_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
+  let unsolved_points=unsolved_points+expected-points
+  let k=0
+  while k < points
+    if servo[k] > 1e-3
       let unsolved_points=unsolved_points+1
     else
-      ac lin 1 10 10
-      if db(v(outp)-v(outn)) > 66
-        let edge=edge+width
-      end
+      let solved_points=solved_points+1
     end
+    let k=k+1
   end
+
+  * GAIN AND EDGE
+  let edge=0
+  let edge_index=0
+  let holding=1
+  let k=1
+  while k < points-1
+    let level=$side*k*step
+    let rise=input[k+1]-input[k-1]
+    let slope=0
+    let gain=0
+    if servo[k-1] <= 1e-3 & servo[k] <= 1e-3 & servo[k+1] <= 1e-3 & rise ne 0
+      let slope=(outd[k+1]-outd[k-1])/rise
+    end
+    if slope > 0
+      let gain=db(slope)
+      echo "$&level $&gain" >> swing_curve.txt
+    end
+    if gain < 66
+      let holding=0
+    end
+    if holding
+      let edge=k*step
+      let edge_index=k
+    end
+    let k=k+1
+  end
+
+  * COMMON-MODE ERROR AT THE END
   if $side > 0
     let upper=edge
+    let cm_error_high_mv=cm_mv[edge_index]
   else
     let lower=edge
+    let cm_error_low_mv=cm_mv[edge_index]
   end
 end
-let swing_vpp=upper+lower
-print swing_vpp upper lower unsolved_points
 
-* COMMON-MODE ERROR AT THE ENDS
-alter vtarget dc=upper
-op
-if abs(v(hold)-v(err)) > 1e-3
-  echo "error: no operating point at the upper end"
-  quit 1
-end
-let cm_error_high_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
-print cm_error_high_mv
-alter vtarget dc=-lower
-op
-if abs(v(hold)-v(err)) > 1e-3
-  echo "error: no operating point at the lower end"
-  quit 1
-end
-let cm_error_low_mv=1000*((v(outp)+v(outn))/2-v(vcmo))
-print cm_error_low_mv
+let swing_vpp=upper+lower
+print swing_vpp upper lower unsolved_points solved_points
+print cm_error_high_mv cm_error_low_mv
 .endc
 .end
