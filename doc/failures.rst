@@ -272,11 +272,66 @@ ngspice's fallback, a transient from zero, left the 1 F servo capacitor where it
 well, and DC sweeps from the last level failed at the same points. The extracted core at tt
 failed the same way at 0.6 V of output, the level where its range ended.
 
-A failed point reads as a low gain only by chance. The bench now solves each level's
-operating point first, and keeps the level only if the servo's hold node equals its error
-node, as it must at DC. A level with no solution counts as below 66 dB, so the figure is the
-range proven on solved points, and the bench prints how many levels it refused
-(unsolved_points). The cause in the circuit is not known.
+A failed point reads as a low gain only by chance. The bench then solved each level's
+operating point first, and kept the level only if the servo's hold node equalled its error
+node, as it must at DC. A level with no solution counted as below 66 dB, so the figure was
+the range proven on solved points, and the bench printed how many levels it refused
+(unsolved_points). The sweep that replaced it is in the next entry.
+
+Run time of the swing bench
+---------------------------
+
+The swing bench solved about 70 fresh operating points per corner, each one through dynamic
+gmin stepping, with an ac run at every level. It took 3 to 6 minutes a corner, the longest
+bench in CI. Each end is now one DC sweep of vtarget from zero to 0.9 V in 1.25 mV steps,
+and every point starts from the solution of the one before. The gain at a level is the
+sweep's central difference, d(outp - outn)/d(sump - sumn) over the two neighbouring levels.
+As in the entry above, a level is used only where hold equals err, and an unsolved or
+missing level counts as below 66 dB. The bench prints solved_points (1442 when both sweeps
+finish) beside unsolved_points.
+
+At 66 dB the input moves by only 1.25 uV between the two neighbours. The input difference is
+-v(hold) through the servo's linear sources, and hold stays under 0.1 mV, so Newton's last
+update of it is below vntol (0.1 uV) and the error left after it is much smaller. We checked
+the precision in three ways:
+
+- on every level where the old bench ran ac at 10 Hz, the two gains agree to 0.01 dB at all
+  four corners;
+- a sweep with reltol 1e-6 and vntol 1e-9 moved the gain between 64 and 68 dB by at most
+  0.003 dB at slow_hot;
+- near the ends the gain falls by about 0.13 dB per step, so either difference is worth
+  about 0.1 mV of output.
+
+The table holds ``signoff sim`` of the swing bench at 1.08 V with the core extracted, the old
+bench at a88c6dd and the sweep at 426f9f0. Each ran two corners at a time, and the run time
+is that of one corner.
+
+========= ====== ========= ======= ======= ============== ========== ==========
+Corner    Bench  swing_vpp upper   lower   cm error high, unsolved   Run time
+                 (Vpp)     (V)     (V)     low (mV)       levels
+========= ====== ========= ======= ======= ============== ========== ==========
+tt        old    1.2075    0.59875 0.60875 -14.94, -15.39 1          342 s
+tt        sweep  1.2175    0.60875 0.60875 -15.39, -15.39 0          9 s
+slow_cold old    1.3000    0.65000 0.65000 -30.31, -30.31 0          327 s
+slow_cold sweep  1.3000    0.65000 0.65000 -30.31, -30.31 0          10 s
+slow_hot  old    1.0275    0.51375 0.51375 -10.92, -10.92 0          193 s
+slow_hot  sweep  1.0275    0.51375 0.51375 -10.92, -10.92 0          6 s
+fast_hot  old    1.0750    0.53750 0.53750 -10.70, -10.70 0          184 s
+fast_hot  sweep  1.0750    0.53750 0.53750 -10.70, -10.70 0          8 s
+========= ====== ========= ======= ======= ============== ========== ==========
+
+The two benches agree at every end except the upper one at tt. There the old bench's fresh
+operating point failed at 0.6 V, and its end stopped at 0.59875 V. The sweep solves that
+level. A fresh operating point and ac at each 1.25 mV level from 0.6 to 0.611 V, run by hand
+in a session of their own, all solved and gave the sweep's gain to 0.003 dB, with 66.17 dB
+at 0.60875 V and 65.95 dB at 0.61 V. The 10 mV between the two figures is the level the old
+bench refused.
+
+On the schematic core at slow_cold the old bench refused 6 levels, the first at 0.06 V of
+output, and gave 0.114 Vpp in 51 s. The sweep solves every level in 5 s and gives 1.3 Vpp,
+with 0.65 V at each end and -30.31 mV of common-mode error, as on the extracted core. Above
+60 dB the schematic and extracted gains differ by at most 0.01 dB. The failures on the
+schematic were therefore in the fresh operating points, not in the circuit.
 
 Open loop in the phase gaps
 ---------------------------
