@@ -303,7 +303,7 @@ the precision in three ways:
   about 0.1 mV of output.
 
 The table holds ``signoff sim`` of the swing bench at 1.08 V with the core extracted, the old
-bench at a88c6dd and the sweep at 426f9f0. Each ran two corners at a time, and the run time
+bench at a88c6dd and the sweep at 4716584. Each ran two corners at a time, and the run time
 is that of one corner.
 
 ========= ====== ========= ======= ======= ============== ========== ==========
