@@ -149,7 +149,7 @@ once the core was drawn.
    * - N7
      - Swing bench, exactly 1.0 Vpp at slow_hot and 1.2 Vpp where its sweep stopped.
      - moderate
-     - The sweep runs to 1.8 Vpp in 20 mV steps, halved four times at each end, and the
+     - Each end is one DC sweep to 0.9 V of differential output in 1.25 mV steps, and the
        common-mode error is read at the ends found.
      - output_swing row at every corner
    * - N8
@@ -188,6 +188,8 @@ once the core was drawn.
      - Swing bench, schematic at slow_cold and extracted at tt. An operating point fails
        and ngspice's transient fallback reads a wrong level with any gain.
      - moderate
-     - Each level is kept only if the servo meets its DC equation. Unsolved levels count
-       as below 66 dB and are printed as unsolved_points.
+     - The bench became one DC sweep from zero at each end, each point starting from the
+       one before, and every level solves at every corner on the schematic and extracted.
+       A level is kept only if the servo meets its DC equation, and unsolved levels count as
+       below 66 dB (unsolved_points).
      - output_swing row at every corner
