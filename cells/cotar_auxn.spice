@@ -1,39 +1,43 @@
-* Auxiliary amplifier on an NMOS cascode: PMOS level shifters, NMOS pair
+* Auxiliary amplifier on an NMOS cascode: PMOS level shifters, cascoded NMOS pair, cascoded PMOS mirror
 
 .subckt cotar_auxn vdd vss src gate vref_n vb_lsp vb_sink off ready_b
 
 * SWITCHED RAIL
 * One short-channel PMOS feeds the followers and the mirror load, so every branch here
 * crosses it or the tail in power-down.
-xsw rail off vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 30 uA at under 10 mV
+xsw rail off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 33 uA at under 10 mV
 
 * LEVEL SHIFTERS
-xcs1 shs vb_lsp rail vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 5 uA, sets the follower pole
-xcs2 casc vb_lsp rail vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matched to xcs1
-xfs vss src shs shs sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; weak inversion, own well, so the shift leaves the pair 0.3 V of Vds
-xfr vss vref_n shr shr sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to xfs
+* The follower current is set with the pair's, because the pair gate is the follower's load.
+xcs1 shs vb_lsp rail vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; about 9 uA, follower pole above 5x the boost crossover
+xcs2 casc vb_lsp rail vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to xcs1
+xfs vss src shs shs sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; weak inversion, own well, so the shift leaves the pair 0.3 V of Vds
+xfr vss vref_n shr shr sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to xfs
 
 * INPUT PAIR
 * The pair gate on the cascode source side drives the output, so a rising source pulls the cascode gate down.
-xp1 drain1 shs tail vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 5 uA, L=2u for gm/gds, small gate for the follower pole
-xp2 drain2 shr tail vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xp1
-xtl tail vb_sink vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 uA, a copy of the sinks, so it is biased as soon as they are
+xp1 drain1 shs tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 7 uA, short L for a small gate on the follower
+xp2 drain2 shr tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xp1
+xtl tail vb_sink vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 14 uA, a copy of the sinks, so it is biased as soon as they are
 
 * PAIR CASCODES
 * The cascode gate sits a fixed I.R above the reference follower's output, so the pair keeps
 * about 0.2 V of Vds at every corner and the cascode takes what gate has left.
-xrc casc shr vss rppd w=0.5u l=54u b=0 ; 28 kohm at 5 uA, 0.14 V above shr
-xk1 gate casc drain1 vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; weak inversion, L=1u for gm/gds
-xk2 mir casc drain2 vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matched to xk1
+xrc casc shr vss rppd w=0.5u l=27u b=0 ; 14 kohm at 9 uA, 0.13 V above shr
+xk1 gate casc drain1 vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; L=0.5u keeps the pole of drain1 far above the boost crossover
+xk2 mirc casc drain2 vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matched to xk1
 
 * MIRROR LOAD
-* The long load lowers the mirror pole. Its doublet costs about 6 ns of settling at slow_hot,
-* for 2.4 dB of core gain there.
-xl2 mir mir rail vdd sg13_lv_pmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; L=6u, its output resistance sets the amplifier gain
-xl1 gate mir rail vdd sg13_lv_pmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; matched to xl2
+* A cascoded short-L mirror keeps its pole far above the boost crossover and gives the gain
+* that a long load gave before. The resistor in the diode leg biases the cascodes.
+xl2 mirs mir rail vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; moderate inversion, Vsd about 0.17 V
+xl1 gates mir rail vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to xl2
+xm2 mir mirc mirs vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide for a low Vsg, which leaves xl2 its Vsd
+xm1 gate mirc gates vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to xm2
+xrm mir mirc vss rppd w=0.5u l=60u b=0 ; 31 kohm at 7 uA, 0.22 V across the cascode and the load
 
 * COMPENSATION
-xcc vss gate vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds the boost crossover near 25 MHz at slow_hot, above the mirror doublet
+xcc vss gate vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the boost margin near 60 degrees at slow_cold
 
 * CASCODE CLAMP
 * Holds the cascode off in power-down and until the sources carry their current.

@@ -30,6 +30,11 @@ xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.4u ng=12 as=25.8p ad=22.8p ps=
 xap1 vdd vss srcn hdriven vref_p vb_sink vb_auxp on ready cotar_auxp
 xap2 vdd vss srcp hdrivep vref_p vb_sink vb_auxp on ready cotar_auxp
 
+* OUTPUT LOAD
+* Slows the main loop so that both boost loops cross at least twice as high.
+xco1 outn vss cap_cmim w=25.75u l=25.75u ; 1 pF
+xco2 outp vss cap_cmim w=25.75u l=25.75u ; matched to xco1
+
 * GATE LINKS
 * Each cascode gate wire is a drawn rsil resistor, so the boost bench can break the loop
 * across it on the schematic and on the extracted netlist alike.

@@ -12,6 +12,7 @@ TOP = "cotar_core"
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+METAL4, VIA3, METAL5, VIA4, TOPVIA1, TOPMETAL1 = (50, 0), (49, 0), (67, 0), (66, 0), (125, 0), (126, 0)
 NWELL = (31, 0)
 LABEL = {METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -143,7 +144,7 @@ def aux(instance, names, mirror=False):
 # tap strip, and an n-well when it holds PMOS. Side n is placed on the left, side p on the right.
 
 AUXN_NMOS = ["xcl", "xcc", "xtl", "xk1", "xp1", "xp2", "xk2"]
-AUXN_PMOS = ["xsw", "xl1", "xl2", "xcs1", "xcs2"]
+AUXN_PMOS = ["xsw", "xl1", "xl2", "xm1", "xm2", "xcs1", "xcs2"]
 AUXP_NMOS = ["xsw", "xl1", "xl2", "xcs1", "xfs", "xfr", "xcs2"]
 AUXP_PMOS = ["xcl", "xtl", "xp1", "xp2"]
 
@@ -164,11 +165,16 @@ ROWS = [
     [one_row(["xsr1", "xsr2"])],
 ]
 
-# The 54 um rppd of each auxn stands upright beside the widest row, with its lower head on
-# the gate channel of the given row. It adds width but no height.
-SIDE = [{"dev": "xan1.xrc", "side": -1, "row": 2}, {"dev": "xan2.xrc", "side": 1, "row": 2}]
+# The long rppd resistors of each auxn stand upright beside the widest row, with the lower
+# head on the gate channel of the given row. They add width but no height.
+SIDE = [{"dev": "xan1.xrc", "side": -1, "row": 2}, {"dev": "xan2.xrc", "side": 1, "row": 2},
+        {"dev": "xan1.xrm", "side": -1, "row": 3}, {"dev": "xan2.xrm", "side": 1, "row": 3}]
 
-placed = {spec["dev"]: 1 for spec in SIDE}
+# The output load capacitors sit above the devices, between Metal5 and TopMetal1, one over
+# each half of the cell.
+CAPS = [{"dev": "xco1", "side": -1}, {"dev": "xco2", "side": 1}]
+
+placed = {spec["dev"]: 1 for spec in SIDE + CAPS}
 for row_spec in ROWS:
     for units in row_spec:
         for spec in units:
@@ -307,6 +313,7 @@ for row_spec in ROWS:
 
 # SIDE RESISTORS
 
+outer = {}
 for spec in SIDE:
     device = DEVICES[spec["dev"]]
     spec["nets"] = device["nets"]
@@ -316,9 +323,11 @@ for spec in SIDE:
     box = spec["cell"].bbox()
     edges = [group["x"] + (group["width"] if spec["side"] > 0 else 0) for row in rows for group in row["groups"]]
     if spec["side"] < 0:
-        spec["x"] = min(edges) - SIDE_GAP - box.right
+        spec["x"] = outer.get(-1, min(edges)) - SIDE_GAP - box.right
+        outer[-1] = spec["x"] + box.left
     else:
-        spec["x"] = max(edges) + SIDE_GAP - box.left
+        spec["x"] = outer.get(1, max(edges)) + SIDE_GAP - box.left
+        outer[1] = spec["x"] + box.right
     spec["lower"], spec["upper"] = 2 * spec["row"] + 1, None
 
 
@@ -524,6 +533,50 @@ for net, trunk in trunks.items():
     for y_via in ys:
         square(VIA2, trunk["x"], y_via, CUT)
     trunk_ends[net] = (min(ys), max(ys))
+
+
+# OUTPUT LOAD CAPACITORS
+# The Metal5 plate goes to the vss trunk and the TopMetal1 plate, through a Metal5 pad above
+# the plate, to the output trunk, each by a Metal4 strap. The two output straps run at
+# different heights, so they can never cross.
+
+def via_cut(spec, x, y, size=CUT):
+    square(spec, x, y, size)
+
+
+for index, spec in enumerate(CAPS):
+    device = DEVICES[spec["dev"]]
+    out_net, plate_net = device["nets"]
+    cell = pcell("cmim", {"w": text_um(nm(device["w"])), "l": text_um(nm(device["l"]))})
+    plate = [polygon.bbox() for polygon in boxes(cell, METAL5)][0]
+    top_plate = [polygon.bbox() for polygon in boxes(cell, TOPMETAL1)][0]
+    low, high = trunk_ends[out_net]
+    x0 = spec["side"] * 30000 - plate.center().x
+    y0 = (low + high) // 2 // 5 * 5 - plate.center().y - 8000
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x0, y0)))
+    plate = plate.moved(x0, y0)
+    top_plate = top_plate.moved(x0, y0)
+
+    # top plate
+    pad_y = plate.top + 3000 + 1500 + 3000 * index
+    pad_x = plate.center().x
+    assert pad_y + 1500 < high, "the output pad lies above the output trunk"
+    rect(METAL5, pad_x - 1500, pad_y - 1500, pad_x + 1500, pad_y + 1500)
+    rect(TOPMETAL1, pad_x - 1500, top_plate.top - 1500, pad_x + 1500, pad_y + 1500)
+    via_cut(TOPVIA1, pad_x - 700, pad_y, 420)
+    via_cut(VIA4, pad_x + 700, pad_y)
+    trunk_x = trunks[out_net]["x"]
+    rect(METAL4, min(pad_x + 700, trunk_x) - 250, pad_y - 250, max(pad_x + 700, trunk_x) + 250, pad_y + 250)
+    via_cut(VIA3, trunk_x, pad_y)
+
+    # bottom plate
+    strap_y = plate.bottom + 2000
+    vss_x = trunks[plate_net]["x"]
+    via_x = min(max(vss_x, plate.left + 1000), plate.right - 1000)
+    assert trunk_ends[plate_net][0] < strap_y < trunk_ends[plate_net][1]
+    via_cut(VIA4, via_x, strap_y)
+    rect(METAL4, min(via_x, vss_x) - 250, strap_y - 250, max(via_x, vss_x) + 250, strap_y + 250)
+    via_cut(VIA3, vss_x, strap_y)
 
 
 # LABELS
