@@ -424,3 +424,33 @@ one build stopped with a missing /tmp/via_stack_code_pre.py. The kit's PCell lib
 writes its preprocessed modules under fixed names in the temporary folder and removes them
 after loading, so two KLayout runs removed each other's files. Every KLayout run of the
 Makefile now has a temporary folder of its own in build/tmp.
+
+Boost loops below the main loop
+-------------------------------
+
+The NMOS boost loop crossed at 25 to 40 MHz with the core extracted, below the main loop's
+35 to 52 MHz, and left a slow part of about 1% in the step. Figures below are schematic at
+tt from the boost bench, which now runs the main loop in its own amplifier beside the boost
+loops, unless a corner is named.
+
+#. The 12u/6u PMOS mirror load of cotar_auxn replaced by a cascoded 4u/0.5u mirror, biased
+   by an rppd resistor in its diode leg: the NMOS loop crossed at 68 MHz, but with only 37
+   degrees of margin. The main loop rose from 47.8 to 52.0 MHz, since the doublet no longer
+   lowered its gain near its own crossover.
+#. Node phases inside cotar_auxn put the missing margin in the pair cascodes (6u/1u, whose
+   source node lagged 29 degrees at 70 MHz), in the 2 um pair and in the mirror. The
+   resistor itself was not the cause. Cascodes at 0.5 um and a 0.5 um pair gave 58 degrees
+   at 100 MHz, once the pair, the followers and the mirror carried twice their current.
+#. cotar_auxp had its follower pole near 70 MHz (35 degrees of the loop's phase at its
+   crossover) and 30 dB of gain. Four times the follower current, twice the pair current
+   and a 0.3 um pair gave 107 MHz and 71 degrees. A 6u/1.5u mirror load returned the PMOS
+   side's output resistance (28.0 to 30.2 Mohm at slow_hot).
+#. Both loops then crossed only 1.5 to 1.9 times as high as the main loop (55 MHz at tt).
+   1 pF of cap_cmim on each output inside cotar_core brought the main loop to 25 to 36 MHz,
+   and the step settled in 45 ns at tt and 46 ns at fast_hot.
+
+With the core extracted the NMOS loop crosses at 65 to 91 MHz, 2.06 to 2.64 times the main
+loop, with 54.5 to 59.8 degrees (boost bench, four corners). The margin at tt is short of
+the 55 degrees asked for by 0.5 degree. At slow_cold the two-amplifier deck lost its
+operating point on the extracted core and fell back to a transient one, so its main-loop
+crossover there (17.5 MHz against 35.7 MHz from the loop bench) is not valid.
