@@ -37,7 +37,7 @@ xm1 gate mirc gates vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36
 xrm mir mirc vss rppd w=0.5u l=60u b=0 ; 31 kohm at 7 uA, 0.22 V across the cascode and the load
 
 * COMPENSATION
-xcc vss gate vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the boost margin near 60 degrees at slow_cold
+xcc vss gate vss vss sg13_lv_nmos w=2.5u l=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; holds the NMOS boost margin above 55 degrees at tt
 
 * CASCODE CLAMP
 * Holds the cascode off in power-down and until the sources carry their current.

@@ -31,9 +31,10 @@ xap1 vdd vss srcn hdriven vref_p vb_sink vb_auxp on ready cotar_auxp
 xap2 vdd vss srcp hdrivep vref_p vb_sink vb_auxp on ready cotar_auxp
 
 * OUTPUT LOAD
-* Slows the main loop so that both boost loops cross at least twice as high.
-xco1 outn vss cap_cmim w=25.75u l=25.75u ; 1 pF
-xco2 outp vss cap_cmim w=25.75u l=25.75u ; matched to xco1
+* Slows the main loop to about 30 MHz at tt, so that both boost loops cross at least
+* twice as high at every corner.
+xco1 outn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
+xco2 outp vss cap_cmim w=31.5u l=31.5u ; matched to xco1
 
 * GATE LINKS
 * Each cascode gate wire is a drawn rsil resistor, so the boost bench can break the loop
