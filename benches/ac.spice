@@ -32,7 +32,11 @@ xcs2n sumn 0 cap_cmim w=18.2u l=18.2u
 xclp outp 0 cap_cmim w=25.75u l=25.75u
 xcln outn 0 cap_cmim w=25.75u l=25.75u
 
-xdut vdd 0 sump sumn outp outn vcmo iref en cotar
+* INPUT CURRENT PROBES
+vprobep sump dutp dc 0
+vproben sumn dutn dc 0
+
+xdut vdd 0 dutp dutn outp outn vcmo iref en cotar
 
 * TEST CURRENTS
 * Push-pull pairs into the outputs and into the fold nodes, off until the resistance runs.
@@ -48,6 +52,12 @@ let gain_db=db(v(outp)-v(outn))
 meas ac dc_gain_db find gain_db at=10
 meas ac unity_hz when gain_db=0
 let phase_deg=180/pi*cph(v(outp)-v(outn))
+
+* INPUT CAPACITANCE
+* Each input's capacitance to AC ground under the differential drive, which the model
+* needs for the stage's feedback factor.
+let input_pf=1e12*imag(i(vprobep)/v(sump))/(2*pi*frequency)
+meas ac cin_pf find input_pf at=1meg
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt gain_db phase_deg

@@ -454,3 +454,20 @@ loop, with 54.5 to 59.8 degrees (boost bench, four corners). The margin at tt is
 the 55 degrees asked for by 0.5 degree. At slow_cold the two-amplifier deck lost its
 operating point on the extracted core and fell back to a transient one, so its main-loop
 crossover there (17.5 MHz against 35.7 MHz from the loop bench) is not valid.
+
+Model settling, pole from the ac run again
+------------------------------------------
+
+With both boost loops above twice the main loop, the 0.5 V step of the transistors is a
+clean single exponential: its error halves every 4.6 ns from 10 ns after the edge down to
+the 0.1% band at tt (time constant 6.7 ns). The model was switched back to the ac run's
+pole (unity_hz over the DC gain) and missed the 15% row at every corner, settling 15.6 to
+19.5% early (``signoff sim`` of the model bench, core extracted, at tt, slow_cold, slow_hot
+and fast_hot: 19.5, 18.5, 16.3 and 15.6%).
+
+The pole was right, but the model's feedback factor was Cf / (Cs + Cf) = 1/3. The
+amplifier's input capacitance, 0.30 to 0.32 pF on each side, lowers it to 0.275, and with
+it the closed loop's bandwidth from 28.7 to 23.7 MHz at tt, which matches the transistors'
+6.7 ns. The ac bench now prints cin_pf, each input's capacitance to AC ground under the
+differential drive at 1 MHz, and the model takes it as a parameter. The errors are now
+3.6, 2.9, 0.2 and 1.5% at the same corners.

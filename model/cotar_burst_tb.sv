@@ -9,6 +9,7 @@ module cotar_burst_tb;
   parameter real wake_ns = 330.0;
   parameter real supply_ua = 486.0;
   parameter real sleep_ua = 0.4;
+  parameter real cin_pf = 0.3;
   parameter int bursts = 20;
   parameter int conversions = 10;            // per burst
   parameter int wake_cycles = 80;            // 400 ns, the specification's wake
@@ -36,7 +37,7 @@ module cotar_burst_tb;
 
   cotar_model #(
     .gain_db(gain_db), .pole_hz(pole_hz), .slew_v_per_us(slew_v_per_us), .wake_ns(wake_ns),
-    .supply_ua(supply_ua), .sleep_ua(sleep_ua), .step_ns(0.1)
+    .supply_ua(supply_ua), .sleep_ua(sleep_ua), .cin_pf(cin_pf), .step_ns(0.1)
   ) amplifier (
     .en(en), .sample(sample_top), .amplify(amplify), .vin(vin), .vout(vout), .vcm(vcm),
     .idd_ua(idd_ua)
@@ -94,6 +95,7 @@ module cotar_burst_tb;
     $display("wake_ns = %g", wake_ns);
     $display("supply_ua = %g", supply_ua);
     $display("sleep_ua = %g", sleep_ua);
+    $display("cin_pf = %g", cin_pf);
     $display("conversions = %0d", count);
     $display("worst_error_pct = %.6f", worst_pct);
     $display("mean_supply_ua = %.3f", charge / $realtime);

@@ -10,6 +10,7 @@ module cotar_model #(
   parameter real sleep_ua = 0.4,           // power-down
   parameter real cs_pf = 1.0,
   parameter real cf_pf = 0.5,
+  parameter real cin_pf = 0.3,             // amplifier input, each side
   parameter real vcmo = 0.54,
   parameter real step_ns = 0.05
 ) (
@@ -24,7 +25,7 @@ module cotar_model #(
 
   // STAGE
   localparam real pi = 3.141592653589793;
-  localparam real beta = cf_pf / (cs_pf + cf_pf);
+  localparam real beta = cf_pf / (cs_pf + cf_pf + cin_pf);
   localparam real gain = cs_pf / cf_pf;
   localparam real dc_gain = 10.0 ** (gain_db / 20.0);
   localparam real tau_ns = 1.0e9 / (2.0 * pi * pole_hz * (1.0 + dc_gain * beta));

@@ -9,6 +9,7 @@ module cotar_model_step_tb;
   parameter real wake_ns = 330.0;
   parameter real supply_ua = 486.0;
   parameter real sleep_ua = 0.4;
+  parameter real cin_pf = 0.3;
   parameter real step_ns = 0.05;
 
   // The file's time zero is placed after the wake, so the step falls at 500 ns in it
@@ -23,7 +24,7 @@ module cotar_model_step_tb;
 
   cotar_model #(
     .gain_db(gain_db), .pole_hz(pole_hz), .slew_v_per_us(slew_v_per_us), .wake_ns(wake_ns),
-    .supply_ua(supply_ua), .sleep_ua(sleep_ua), .step_ns(step_ns)
+    .supply_ua(supply_ua), .sleep_ua(sleep_ua), .cin_pf(cin_pf), .step_ns(step_ns)
   ) dut (
     .en(en), .sample(sample), .amplify(amplify), .vin(vin), .vout(vout), .vcm(vcm),
     .idd_ua(idd_ua)

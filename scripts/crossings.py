@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/cotar.limits.toml"
+PROJECT = "signoff/cotar.toml"
 WORK = Path("build/crossings")
 CONFIG = WORK / "crossings.toml"
 RECORD = Path("runs/crossings.txt")
@@ -47,8 +48,8 @@ def configuration():
 
 
 def applying_rows():
-    """Locked rows that judge a crossing: those of these benches with no corner list and no samples."""
-    rows = tomllib.loads((ROOT / LIMITS).read_text()).get("spec", [])
+    """Locked and project rows that judge a crossing: those of these benches with no corner list and no samples."""
+    rows = [row for path in (LIMITS, PROJECT) for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
     chosen = {}
     for row in rows:
         bench = row.get("figure", "").split(".")[0]
@@ -123,7 +124,7 @@ def main():
 
     record = [
         f"# Written by make crossings (python3 scripts/crossings.py) from signoff/cotar.toml at commit {commit()}.",
-        "# One line for each bench at each crossing: figures, then each locked row that applies there.",
+        "# One line for each bench at each crossing: figures, then each locked or project row that applies there.",
     ]
     passed = True
     for crossing in CROSSINGS:

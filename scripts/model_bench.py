@@ -13,8 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import SettleError, WaveformError, read, slew_rate  # noqa: E402
-from measure.settle import value_at  # noqa: E402
-from measure.__main__ import UsageError, band_volts, measure, parser, step_signal  # noqa: E402
+from measure.__main__ import UsageError, measure, parser, step_signal  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "cotar.toml"
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
@@ -36,15 +35,6 @@ SLEW_EDITS = [
     ("from=500n to=1u", "from=500n to=600n", 1),
 ]
 
-# The small step moves the output from -10 to +10 mV, where nothing slews.
-SMALL_EDITS = [
-    ("{vcmi+0.0625}", "{vcmi+0.0025}", 3),
-    ("{vcmi-0.0625}", "{vcmi-0.0025}", 3),
-    ("vtarget outd err dc -0.25", "vtarget outd err dc -0.01", 1),
-    ("tran 50p 1u 0 50p", "tran 50p 700n 0 50p", 1),
-    ("from=500n to=1u", "from=500n to=700n", 1),
-]
-BETA = 1 / 3  # Cf / (Cs + Cf) of the model
 
 
 class BenchError(Exception):
@@ -164,19 +154,6 @@ def settle_ns(path, rule):
     return measure(read(path), path, step_signal(rule), rule.start) * 1e9
 
 
-def settling_pole_hz(path, rule, gain):
-    # The dominant pole of a single-pole amplifier whose closed-loop step settles into the
-    # band in the time that the transistors take.
-    waveform = read(path)
-    spec = step_signal(rule)
-    seconds = measure(waveform, path, spec, rule.start)
-    value = waveform[spec.name]
-    final = value[-1] if spec.final is None else spec.final
-    step = abs(final - value_at(waveform["time"], value, rule.start))
-    tau = seconds / math.log(step / band_volts(spec, value))
-    return 1 / (2 * math.pi * tau * (1 + gain * BETA))
-
-
 # MODEL
 def model_step(folder, parameters):
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,9 +184,8 @@ def main():
         "wake": (deck("wake"), []),
         "step": (deck("step"), ["input_cm_v"]),
         "slew": (deck("step", SLEW_EDITS), ["input_cm_v"]),
-        "small": (deck("step", SMALL_EDITS), ["input_cm_v"]),
         "supply": (deck("supply"), ["idd_ua", "ipd_ua"]),
-        "ac": (deck("ac"), ["dc_gain_db", "unity_hz"]),
+        "ac": (deck("ac"), ["dc_gain_db", "unity_hz", "cin_pf"]),
     }
     pool = ThreadPoolExecutor(JOBS)
     futures = {
@@ -222,15 +198,12 @@ def main():
         pool.shutdown(cancel_futures=True)
 
     # MODEL PARAMETERS
-    # The pole comes from the small step, because the boost loops leave a slow component in
-    # the settling that the open-loop gain-bandwidth does not show. The ac run's pole is
-    # printed beside it.
     gain_db = results["ac"]["dc_gain_db"]
-    gain = 10 ** (gain_db / 20)
     slew = read(work / "slew" / "step.txt")
     parameters = {
         "gain_db": gain_db,
-        "pole_hz": settling_pole_hz(work / "small" / "step.txt", rule, gain),
+        "pole_hz": results["ac"]["unity_hz"] / 10 ** (gain_db / 20),
+        "cin_pf": results["ac"]["cin_pf"],
         "slew_v_per_us": slew_rate(slew["time"], slew["outd"], rule.start, SLEW_WINDOW) * 1e-6,
         "wake_ns": wake_ns(work / "wake"),
         "supply_ua": results["supply"]["idd_ua"],
@@ -244,8 +217,6 @@ def main():
 
     for name, value in [
         *parameters.items(),
-        ("ac_pole_hz", results["ac"]["unity_hz"] / gain),
-        ("small_settle_ns", settle_ns(work / "small" / "step.txt", rule)),
         ("transistor_settle_ns", transistor),
         ("model_settle_ns", model),
         ("settle_error_pct", error),

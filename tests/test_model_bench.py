@@ -46,15 +46,11 @@ def test_figures_reject_failed_runs(log, code, message):
 
 
 # DECKS
-@pytest.mark.parametrize(
-    "edits, amplitude, target, stop",
-    [("SLEW_EDITS", "0.1125", "dc -0.45", "600n"), ("SMALL_EDITS", "0.0025", "dc -0.01", "700n")],
-)
-def test_step_edits_apply_once_each(edits, amplitude, target, stop):
+def test_slew_edits_apply_once_each():
     text = (ROOT / "benches" / "step.spice").read_text()
-    edited = bench.edit(text, getattr(bench, edits), "step")
-    assert "0.0625" not in edited and edited.count(amplitude) == 6
-    assert target in edited and f"tran 50p {stop}" in edited and f"to={stop}" in edited
+    edited = bench.edit(text, bench.SLEW_EDITS, "step")
+    assert "0.0625" not in edited and edited.count("0.1125") == 6
+    assert "dc -0.45" in edited and "tran 50p 600n" in edited and "to=600n" in edited
 
 
 def test_edit_refuses_a_changed_deck():
@@ -109,26 +105,12 @@ def test_settle_uses_band_of_final(tmp_path):
     )
 
 
-def test_settling_pole_of_small_step(tmp_path):
-    tau = 5e-9
-    time = [index * 0.05e-9 for index in range(14001)]
-    value = [
-        -0.01 if t <= 500e-9 else 0.01 - 0.02 * math.exp(-(t - 500e-9) / tau) for t in time
-    ]
-    write(tmp_path / "step.txt", time, value)
-    expected = 1 / (2 * math.pi * tau * (1 + 1000 / 3))
-    pole = bench.settling_pole_hz(tmp_path / "step.txt", bench.step_rule(), 1000)
-    assert pole == pytest.approx(expected, rel=1e-3)
-
-
 def test_settle_rejects_wrong_sign(tmp_path):
     time = [index * 1e-9 for index in range(1001)]
     value = [0.25 if t <= 500e-9 else -0.25 for t in time]
     write(tmp_path / "step.txt", time, value)
     with pytest.raises(bench.SettleError, match="rising"):
         bench.settle_ns(tmp_path / "step.txt", bench.step_rule())
-    with pytest.raises(bench.SettleError, match="rising"):
-        bench.settling_pole_hz(tmp_path / "step.txt", bench.step_rule(), 1000)
 
 
 # MODEL IN ICARUS
@@ -145,6 +127,6 @@ def test_settle_rejects_wrong_sign(tmp_path):
 )
 def test_model_step(tmp_path, parameters, expected_ns):
     assert shutil.which("iverilog"), "Icarus Verilog is not installed"
-    parameters = {"wake_ns": 300.0, "supply_ua": 500.0, "sleep_ua": 0.5, **parameters}
+    parameters = {"wake_ns": 300.0, "supply_ua": 500.0, "sleep_ua": 0.5, "cin_pf": 0.0, **parameters}
     path = bench.model_step(tmp_path, parameters)
     assert bench.settle_ns(path, bench.step_rule()) == pytest.approx(expected_ns, rel=0.01)
