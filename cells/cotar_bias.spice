@@ -1,6 +1,6 @@
 * Wide-swing cascode bias generator with sink and source replicas
 
-.subckt cotar_bias vdd vss iref on off assist_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp
+.subckt cotar_bias vdd vss iref on off assist_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp vb_cmfb
 
 * REFERENCE CUT-OFF
 xcut iref on vbnc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; long L for its low threshold, only 0.55 V of Vgs at slow_cold
@@ -43,6 +43,12 @@ xs4 n4 on m4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xm4c vb_lsp vbnc n4 vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; cascode
 xdl vb_lsp vb_lsp vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; equal to one shifter source
 
+* CMFB LINE
+xm5 m5 vb_sink vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, as for the tail line
+xs5 n5 on m5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; power-down switch
+xm5c vb_cmfb vbnc n5 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode
+xdc vb_cmfb vb_cmfb vdd vdd sg13_lv_pmos w=50u l=0.3u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; the standing copies in cotar_cmfb scale from it
+
 * WIRE LOADS
 cw1 vb_sink vss 30f
 cw2 vb_src vss 30f
@@ -51,5 +57,6 @@ cw4 vbnc vss 10f
 cw5 vbpc vss 10f
 cw6 vref_n vss 15f
 cw7 vref_p vss 15f
+cw8 vb_cmfb vss 10f
 
 .ends cotar_bias

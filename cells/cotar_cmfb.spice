@@ -1,78 +1,75 @@
-* Common-mode feedback for the Cotar core: degenerated sense pair with an integrating trim
+* Common-mode feedback for the Cotar core: differential-difference pair into the vcmfb diode
 
-.subckt cotar_cmfb vdd vss outp outn vcmo vcmfb on off ready_b
+.subckt cotar_cmfb vdd vss outp outn vcmo vcmfb vb_cmfb on off
 
 * SWITCHED RAIL AND FOOT
-* The amplifier's PMOS devices sit on the rail and its source resistors return through the
-* foot, so every power-down path crosses a short-channel switch, and the sense branches two.
-xsw rail off vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 46 to 67 uA at under 20 mV
-xft foot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; returns all six source resistors at a few mV
+* Every PMOS of the pair's loads and mirrors sits on the rail and the source resistors return
+* through the foot, so each power-down path crosses a short-channel switch and a clamped device.
+xsw rail off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 70 to 95 uA at a few mV
+xft foot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; returns the four source resistors
 
 * REFERENCE GATES
 xpn ref on vcmo vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long L for its lower threshold, passes 0.54 V at slow_cold
 xcr ref off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds the reference gates
 
-* FAST SENSE PAIR
-* The sinks' gates load vcmfb with 1.7 pF, so the vcmfb pole sits at 30 to 50 MHz, near the
-* crossover. The capacitors bypass the source resistors from about 20 MHz to offset it.
-xf1 mirror outp fastp vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, 0.25 V across its resistor at typical
-xf2 mirror outn fastn vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xf1
-xrf1 fastp foot vss rppd w=1u l=32u b=2 ; 25 kohm, sets the low-frequency gain near 1/R
-xrf2 fastn foot vss rppd w=1u l=32u b=2 ; matched to xrf1
-xcf1 fastp vss cap_cmim w=14u l=14u ; 0.3 pF, zero near 20 MHz with xrf1
-xcf2 fastn vss cap_cmim w=14u l=14u ; matched to xcf1
+* DIFFERENCE PAIR
+* No shared tail, so a device that the swing turns off only halves the gain. I.R is 0.3 V at
+* slow_cold, which needs weak inversion in wide 40 um fingers (narrower fingers raise Vth).
+xd1 outsum outp s1 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; 2 to 4 uA
+xd2 outsum outn s2 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
+xd3 refsum ref s3 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
+xd4 refsum ref s4 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
+xr1 s1 foot vss rppd w=0.5u l=37u b=7 ; 150 kohm
+xr2 s2 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
+xr3 s3 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
+xr4 s4 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
 
-* MIRROR INTO THE DIODE
-xmd mirror mirror rail vdd sg13_lv_pmos w=6u l=0.2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger, short L keeps the gate load on mirror small
-xmo sense mirror rail vdd sg13_lv_pmos w=18u l=0.2u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u ; three fingers feed the diode
-xd sense sense vss vss sg13_lv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; three fingers of the sinks' 10u/2u at the sinks' density
-rw1 sense vcmfb 5 ; the cmfb bench breaks the loop across this wire
+* SOURCE BYPASS
+* The zero near 12 MHz cancels the vcmfb diode pole, which the sinks' 1.7 pF put at 30 to 50 MHz.
+xc1 s1 vss cap_cmim w=7.8u l=7.8u ; 90 fF
+xc2 s2 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
+xc3 s3 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
+xc4 s4 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
 
-* TRIM
-* The slow amplifier below moves the trim until the output common mode equals vcmo, so the
-* fast path needs no accurate bias. The trim takes what the diode does not need from xf1 and xf2.
-xtr mirror hold rail vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 3 to 15 uA over the corners
-xci hold rail cap_cmim w=14u l=14u ; 0.3 pF, puts the integrator zero at 3 to 8 MHz
+* HALF LOADS
+* Both diodes run in weak inversion, so the pair device on the high output keeps 0.1 V of Vds
+* at slow_hot. Short L keeps the mirror pole above 60 MHz.
+xlo outsum outsum rail vdd sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; output half
+xlr refsum refsum rail vdd sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; reference half, matched to xlo
 
-* SLOW DIFFERENCE AMPLIFIER
-xs1 slow outp slowp vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 0.75 uA, low density for 0.3 V across its resistor
-xs2 slow outn slown vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xs1
-xs3 hold ref refa vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xs1
-xs4 hold ref refb vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xs1
-xrs1 slowp foot vss rhigh w=0.5u l=25u b=4 ; 410 kohm, rhigh for area
-xrs2 slown foot vss rhigh w=0.5u l=25u b=4 ; matched to xrs1
-xrs3 refa foot vss rhigh w=0.5u l=25u b=4 ; matched to xrs1
-xrs4 refb foot vss rhigh w=0.5u l=25u b=4 ; matched to xrs1
-xsd slow slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; holds slow near hold, so xs1 to xs4 see equal Vds
-xso hold slow rail vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matched to xsd
+* MIRRORS
+* Each half is copied eight times. The output half feeds the diode node, and the reference half
+* is copied twice in PMOS and four times in NMOS, taken from it through the flip diode.
+xmo sense outsum rail vdd sg13_lv_pmos w=128u l=0.2u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u ; 8 x xlo
+xmr flip refsum rail vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 2 x xlr
+xnf flip flip vss vss sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; near the diode's density, so flip sits near vcmfb
+xnm sense flip vss vss sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 4 x xnf
 
-* WAKE PRESET
-* hold is tied to mirror until the sources carry their current and for about 110 ns after,
-* while the cascodes come out of their clamps and the common mode recovers on the fast path.
-* The trim then starts near its operating point and the integrator only removes a residual.
-xrp ready_b preset_rc vss rhigh w=0.5u l=28u b=0 ; 90 kohm
-xcp preset_rc vss cap_cmim w=28u l=28u ; 1.2 pF
-xd1n preset_b preset_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1p preset_b preset_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2n preset preset_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2p preset preset_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpr hold preset mirror vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L, passes 0.5 V at slow_cold
+* VCMFB DIODE
+xdd sense sense vss vss sg13_lv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; three fingers of the sinks' 10u/2u
+xrw sense vcmfb vss rsil w=0.5u l=0.5u b=0 ; the cmfb bench breaks the loop across this link
+
+* STANDING CURRENT
+* The core's need falls about 9% from slow_cold to slow_hot against any one copy of vb_cmfb.
+* A 1 um copy rises against the 0.3 um line diode at -40 C, so the two copies in parallel
+* follow the need over temperature.
+xsa stand vb_cmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 12 to 15 uA
+xsb stand vb_cmfb vdd vdd sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u ; 10 to 13 uA
+xss sense off stand vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; second off device in power-down
 
 * POWER-DOWN CLAMPS
-xcm mirror on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xmd and xmo off
-xcs slow on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xsd and xso off
-xch hold on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xtr off
+xcm outsum on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xlo and xmo off
+xcq refsum on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xlr and xmr off
 xco vcmfb off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the sinks off
 
 * WIRE LOADS
-cw1 rail vss 5f
-cw2 mirror vss 5f
-cw3 sense vss 5f
+cw1 rail vss 8f
+cw2 outsum vss 5f
+cw3 refsum vss 5f
 cw4 vcmfb vss 10f
-cw5 hold vss 3f
-cw6 slow vss 3f
-cw7 ref vss 4f
-cw8 fastp vss 2f
-cw9 fastn vss 2f
+cw5 sense vss 5f
+cw6 ref vss 4f
+cw7 flip vss 3f
+cw8 stand vss 3f
 
 .ends cotar_cmfb

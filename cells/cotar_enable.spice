@@ -1,6 +1,6 @@
 * Enable: pin buffer, bias-line clamps, output park and wake-assist pulse
 
-.subckt cotar_enable vdd vss en on off assist_b ready_p ready_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp outp outn vcmo
+.subckt cotar_enable vdd vss en on off assist_b ready_p ready_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp vb_cmfb outp outn vcmo
 
 * PIN BUFFER
 xi1n off en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, it leaks with off high
@@ -14,6 +14,7 @@ xcp2 vb_src on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xcp3 vb_lsp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp4 vb_auxp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp5 vref_p on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcp6 vb_cmfb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NMOS LINE CLAMPS
 xcn1 vb_sink off vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
