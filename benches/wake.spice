@@ -26,7 +26,7 @@ vinn inn 0 {vcmi-0.125}
 xstage vsw 0 inp inn sump sumn outp outn vcmi vcmo phi1 phi2 stage
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
-.save v(outp) v(outn) v(vcmo) v(sump) v(sumn) v(xdut.ready_b) v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcmfb.hold) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
+.save v(outp) v(outn) v(vcmo) v(sump) v(sumn) v(xdut.ready_b) v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vb_cmfb) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
 
 .control
 tran 50p 2u 0 50p
@@ -56,6 +56,6 @@ let ready_ns=1e9*ready_at-300
 print sum_min_v sum_max_v ready_ns
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt outd outc v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vcmfb) v(xdut.xcmfb.hold) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
+wrdata wake.txt outd outc v(xdut.vb_sink) v(xdut.vb_src) v(xdut.vb_tail) v(xdut.vb_cmfb) v(xdut.vcmfb) v(xdut.xcore.foldn) v(xdut.xcore.srcn)
 .endc
 .end
