@@ -5,7 +5,7 @@
 * SWITCHED RAIL AND FOOT
 * Every PMOS of the pair's loads and mirrors sits on the rail and the source resistors return
 * through the foot, so each power-down path crosses a short-channel switch and a clamped device.
-xsw rail off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 70 to 95 uA at a few mV
+xsw rail off vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 70 to 95 uA at under 15 mV
 xft foot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; returns the four source resistors
 
 * REFERENCE GATES
@@ -55,7 +55,7 @@ xrw sense vcmfb vss rsil w=0.5u l=0.5u b=0 ; the cmfb bench breaks the loop acro
 * follow the need over temperature.
 xsa stand vb_cmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 12 to 15 uA
 xsb stand vb_cmfb vdd vdd sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u ; 10 to 13 uA
-xss sense off stand vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; second off device in power-down
+xss sense off stand vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow, it leaks with stand at vdd in power-down
 
 * POWER-DOWN CLAMPS
 xcm outsum on rail vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xlo and xmo off
