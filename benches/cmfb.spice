@@ -30,7 +30,8 @@ xcln outn 0 cap_cmim w=25.75u l=25.75u
 xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 
 * LOOP BREAK
-* The source sits across the wire from the CMFB diode node to the sink gates.
+* The source sits across the minimum rsil link from the CMFB diode node to the sink gates, as
+* the boost bench breaks its loops across the core's gate links.
 vbreak xdut.vcmfb xdut.xcmfb.sense dc 0 ac 0
 ibreak 0 xdut.xcmfb.sense dc 0 ac 0
 

@@ -5,7 +5,7 @@
 * SWITCHED RAIL AND FOOT
 * Every PMOS of the pair's loads and mirrors sits on the rail and the source resistors return
 * through the foot, so each power-down path crosses a short-channel switch and a clamped device.
-xsw rail off vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 70 to 95 uA at under 15 mV
+xsw rail off vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 50 to 105 uA at under 20 mV
 xft foot on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; returns the four source resistors
 
 * REFERENCE GATES
@@ -19,17 +19,17 @@ xd1 outsum outp s1 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.3
 xd2 outsum outn s2 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
 xd3 refsum ref s3 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
 xd4 refsum ref s4 vss sg13_lv_nmos w=80u l=0.7u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u ; matched to xd1
-xr1 s1 foot vss rppd w=0.5u l=37u b=7 ; 150 kohm
-xr2 s2 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
-xr3 s3 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
-xr4 s4 foot vss rppd w=0.5u l=37u b=7 ; matched to xr1
+xr1 s1 foot vss rppd w=0.5u l=41u b=7 ; 170 kohm, I.R just above 0.3 V at slow_cold
+xr2 s2 foot vss rppd w=0.5u l=41u b=7 ; matched to xr1
+xr3 s3 foot vss rppd w=0.5u l=41u b=7 ; matched to xr1
+xr4 s4 foot vss rppd w=0.5u l=41u b=7 ; matched to xr1
 
 * SOURCE BYPASS
 * The zero near 12 MHz cancels the vcmfb diode pole, which the sinks' 1.7 pF put at 30 to 50 MHz.
-xc1 s1 vss cap_cmim w=7.8u l=7.8u ; 90 fF
-xc2 s2 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
-xc3 s3 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
-xc4 s4 vss cap_cmim w=7.8u l=7.8u ; matched to xc1
+xc1 s1 vss cap_cmim w=7.4u l=7.4u ; 80 fF
+xc2 s2 vss cap_cmim w=7.4u l=7.4u ; matched to xc1
+xc3 s3 vss cap_cmim w=7.4u l=7.4u ; matched to xc1
+xc4 s4 vss cap_cmim w=7.4u l=7.4u ; matched to xc1
 
 * HALF LOADS
 * Both diodes run in weak inversion, so the pair device on the high output keeps 0.1 V of Vds
@@ -53,8 +53,8 @@ xrw sense vcmfb vss rsil w=0.5u l=0.5u b=0 ; the cmfb bench breaks the loop acro
 * The core's need falls about 9% from slow_cold to slow_hot against any one copy of vb_cmfb.
 * A 1 um copy rises against the 0.3 um line diode at -40 C, so the two copies in parallel
 * follow the need over temperature.
-xsa stand vb_cmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 12 to 15 uA
-xsb stand vb_cmfb vdd vdd sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u ; 10 to 13 uA
+xsa stand vb_cmfb vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 14 to 17 uA
+xsb stand vb_cmfb vdd vdd sg13_lv_pmos w=90u l=1u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u ; 8 to 11 uA
 xss sense off stand vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow, it leaks with stand at vdd in power-down
 
 * POWER-DOWN CLAMPS

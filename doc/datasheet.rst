@@ -8,8 +8,8 @@ at every corner, and wakes from power-down to a settled output in the time given
 A PMOS input pair folds into NMOS sinks. Every cascode is a regulated cascode in the
 wide-output-swing form, with a source follower in weak inversion between the cascode's
 source and its auxiliary amplifier, so that each current source can sit near its
-saturation voltage. A degenerated sense pair sets the output common mode, and a slow
-difference pair trims it to vcmo. An enable block parks the outputs and holds the
+saturation voltage. A differential-difference pair of degenerated devices compares the
+outputs with vcmo and sets the output common mode. An enable block parks the outputs and holds the
 cascodes off until the bias is ready, so a sample held on the stage survives the wake.
 
 Pins
@@ -97,8 +97,8 @@ Blocks
        into a differential pair (cascoded on the NMOS side) whose output drives the
        cascode gate
    * - cotar_cmfb
-     - degenerated sense pair into the vcmfb diode, with a slow difference pair that trims
-       it to vcmo
+     - differential-difference pair of four degenerated devices, each half into its own PMOS
+       diode, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb
    * - cotar_enable
      - pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake
        assist pulse
@@ -107,8 +107,8 @@ In power-down every bias line is clamped, both cascodes of each side are held of
 the auxiliary amplifiers' clamps, and the outputs are parked at vcmo. When en rises, the
 assist pulse speeds the master that every line follows, a copy of one source finger tells
 when the sources carry their current, the NMOS cascodes are released and 20 to 40 ns later
-the PMOS cascodes and the park, and the CMFB trim stays preset until about 110 ns after
-that.
+the PMOS cascodes and the park. The CMFB holds no state, so the common mode settles with
+its loop's own time constant.
 
 Performance
 -----------

@@ -17,13 +17,13 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 
 ```
  en ──► cotar_enable ──► on, off, assist_b, ready_b, ready_p ──► clamps, switches, output park
- iref ─► cotar_bias ──► vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp
+ iref ─► cotar_bias ──► vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp vb_cmfb
                               │
  inp ─┐                       ▼
       ├─► cotar_core: PMOS pair, NMOS sinks, NMOS and PMOS regulated cascodes ─┬─► outp
  inn ─┘      ├─ cotar_auxn ×2   PMOS followers + cascoded NMOS pair            └─► outn
              └─ cotar_auxp ×2   NMOS followers + PMOS pair
- outp, outn, vcmo ─► cotar_cmfb (fast sense pair + slow trim) ─► vcmfb (diode node) ─► share of the NMOS sinks
+ outp, outn, vcmo ─► cotar_cmfb (differential-difference pair) ─► vcmfb (diode node) ─► share of the NMOS sinks
 ```
 
 | Block | File | Contents |
@@ -33,7 +33,7 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 | cotar_core | cells/cotar_core.spice | PMOS input pair, NMOS sinks (fixed part and CMFB share), regulated cascodes with rsil gate links, PMOS sources |
 | cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode |
 | cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode |
-| cotar_cmfb | cells/cotar_cmfb.spice | degenerated sense pair into the vcmfb diode, with a slow difference amplifier that trims it |
+| cotar_cmfb | cells/cotar_cmfb.spice | differential-difference pair of four degenerated devices, each half into its own PMOS diode, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb |
 | cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake-assist pulse |
 | cotar_seq | rtl/cotar_seq.sv | burst sequencer: enable, wake count, non-overlapping phases with the top plates released first, power-down |
 | cotar_model | model/cotar_model.sv | real-number model of the amplifier in its gain-of-2 stage |
@@ -55,8 +55,8 @@ sample keeps its charge. When en rises:
 - ready_p follows 20 to 40 ns later and releases the PMOS cascodes and the output park. The
   auxiliary amplifier on the PMOS cascodes slews faster, and released together with the NMOS
   side it drives the outputs to the upper rail.
-- The CMFB trim stays preset until about 110 ns after ready_b, while the common mode
-  recovers on the fast path, and then removes the residual.
+- The CMFB holds no state. Its reference gates and its standing current come up with the bias
+  lines, and the common mode settles with the loop's own time constant once the park lets go.
 
 ## Pins
 
