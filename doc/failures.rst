@@ -449,11 +449,20 @@ loops, unless a corner is named.
    1 pF of cap_cmim on each output inside cotar_core brought the main loop to 25 to 36 MHz,
    and the step settled in 45 ns at tt and 46 ns at fast_hot.
 
-With the core extracted the NMOS loop crosses at 65 to 91 MHz, 2.06 to 2.64 times the main
-loop, with 54.5 to 59.8 degrees (boost bench, four corners). The margin at tt is short of
-the 55 degrees asked for by 0.5 degree. At slow_cold the two-amplifier deck lost its
-operating point on the extracted core and fell back to a transient one, so its main-loop
-crossover there (17.5 MHz against 35.7 MHz from the loop bench) is not valid.
+With the core extracted the NMOS loop crossed at 65 to 91 MHz, 2.06 to 2.64 times the main
+loop, with 54.5 to 59.8 degrees. At slow_cold the two-amplifier deck lost its operating
+point on the extracted core and fell back to a transient one, so its main-loop crossover
+there (17.5 MHz against 35.7 MHz from the loop bench) was not valid. The boost bench now
+runs one amplifier in the loop bench's phase 2 stage and measures the main loop and both
+boost loops on it, which solves at every corner. There the NMOS margin was 53.2 degrees at
+tt.
+
+The NMOS compensation device went from 2u/2u to 2.5u/2.5u, and the output load from 1 pF
+to 1.5 pF to keep the ratio. Extracted, at tt, slow_cold, slow_hot and fast_hot, the NMOS
+loop crosses at 72, 78, 55 and 55 MHz with 56.9, 58.2, 60.1 and 61.6 degrees, the main loop
+at 28.0, 29.8, 20.6 and 26.5 MHz, and the smaller ratio is 2.57, 2.60, 2.69 and 2.08. The
+step settles in 53, 51, 70 and 55 ns. More follower current in cotar_auxn (1.5 times) moved
+the margin at tt by under 0.1 degree, so the follower pole is not what sets it.
 
 Model settling, pole from the ac run again
 ------------------------------------------
@@ -471,3 +480,66 @@ it the closed loop's bandwidth from 28.7 to 23.7 MHz at tt, which matches the tr
 6.7 ns. The ac bench now prints cin_pf, each input's capacitance to AC ground under the
 differential drive at 1 MHz, and the model takes it as a parameter. The errors are now
 3.6, 2.9, 0.2 and 1.5% at the same corners.
+
+One-path CMFB
+-------------
+
+The trimmed sense pair was replaced by the plan's differential-difference pair, so that
+nothing in the CMFB remembers the power-down. The pair devices need I.R of 0.3 V at
+slow_cold, which puts them in weak inversion at low density (80u/0.7u in 40 um fingers,
+since 10 um fingers raise the threshold by 30 mV). Each attempt below is schematic, from
+private operating-point and loop decks at the four corners, with the phase margin at zero
+differential output:
+
+#. One finger of vcmfb diode (about 9 uA of standing current), mirror ratio 6, bypass zero
+   at 11 to 20 MHz: 22 to 44 degrees. The diode pole sat at 14 to 20 MHz. The bypass gives
+   the pair at most about 35 degrees of lead, because in weak inversion each device feeds
+   about 56 fF from its gate into its drain, and the half load's own pole is near 60 MHz,
+   where the four 80 um drains and sixteen mirror fingers load it.
+#. Three fingers as planned, one 0.3 um copy of vb_cmfb for the standing current, ratio 6,
+   zero at 8 MHz: 62 to 92 degrees with a crossover of 12 to 26 MHz, but a common-mode
+   error of +23 mV at slow_cold and -41 mV at slow_hot at 0.25 V per side. The diode's share
+   of the core's need is the sources plus half the tail less the fixed sinks, about 18 line
+   copies less 12 master fingers, so the copies' 5 to 9% deficit against the master moves
+   the need 3.6 times as much as it moves any copy of vb_cmfb. Against a single copy the
+   need falls 9% from slow_cold to slow_hot. Narrower cascodes on the line's copy, tried to
+   deepen its deficit, moved it the wrong way with temperature.
+#. Two fingers, ratio 6, zero at 12 MHz: 50 to 71 degrees and an error of +27 to -18 mV.
+   The flip diode of the reference half sat 0 to 60 mV off vcmfb, because the pair current
+   varies twice as much over the corners as the need, and each millivolt costs 0.4 mV of
+   common mode through the output conductance of the flip mirror and the PMOS mirrors.
+
+The kept form has three diode fingers, a ratio of 8, the zero near 12 MHz, a 12u/2u flip
+diode, and the standing current from a 0.3 um and a 1 um copy of vb_cmfb in parallel, whose
+sum follows the need over temperature. Extracted core, other blocks schematic
+(``signoff sim`` at commit 40331db):
+
+========= ================== ================ ====================== =========
+Corner    pm_deg, 0 / +-0.5  crossover, MHz   error, 0 / +-0.5 V, mV wake_ns
+========= ================== ================ ====================== =========
+tt        64.4 / 64.8        20.4 / 18.5      +13.5 / +9.6           219.6
+slow_cold 72.9 / 73.8        19.1 / 15.3      +1.4 / -5.5            243.3
+slow_hot  67.0 / 76.4        14.7 / 9.8       -9.1 / -11.9           282.2
+fast_hot  57.4 / 61.6        19.4 / 16.9      +12.3 / +9.5           253.8
+========= ================== ================ ====================== =========
+
+Three budgets are missed:
+
+- The crossover is 10 to 20 MHz against 30 to 60 MHz. A ratio of 10 raised it to 22 to
+  30 MHz but left 43 degrees at fast_hot.
+- The CMFB draws 93 uA at tt against about 60 uA. The low-frequency transconductance is
+  the output mirror's current over I.R + nkT/q (about 0.4 V), and the static error needs
+  about 100 uS of it.
+- Mismatch. Ten fixed-seed samples give a sigma of 41 mV at tt and 51 to 55 mV at
+  slow_cold, worst -111.7 mV at slow_cold and -0.25 V per side. Samples with mismatch on one
+  group at a time put about 20 mV of sigma on the PMOS half loads, 10 mV on the core's own
+  need, 6 mV on the flip and diode, 2 mV on the standing copies and 0.5 mV on the pair and
+  its resistors. A ratio error of the half loads reaches the output multiplied by I.R +
+  nkT/q, so 5 mV would need about 40 um2 in each diode, which puts the half-load pole below
+  the crossover. Diodes of three 8u/0.3u fingers cut the half loads' share from 20 to
+  13 mV and left 52.7 degrees at fast_hot, so they were not kept.
+
+The figures above are on the core before its outputs got 1.5 pF each. With that load the
+loop crosses at 5.6 to 10.4 MHz with 79 to 97 degrees, the wake takes 271 to 308 ns and the
+error at the swing ends is -5.9 to -14.3 mV (``signoff sim`` of the cmfb, wake and swing
+benches, core extracted, other blocks schematic).
