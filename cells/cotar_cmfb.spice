@@ -32,8 +32,8 @@ xc3 s3 vss cap_cmim w=7.4u l=7.4u ; matched to xc1
 xc4 s4 vss cap_cmim w=7.4u l=7.4u ; matched to xc1
 
 * HALF LOADS
-* Both diodes run in weak inversion, so the pair device on the high output keeps 0.1 V of Vds
-* at slow_hot. Short L keeps the mirror pole above 60 MHz.
+* Both diodes run in weak inversion to leave the pair device on the high output 80 to 100 mV
+* of Vds at the slow corners. Short L keeps the half-load pole above 60 MHz.
 xlo outsum outsum rail vdd sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; output half
 xlr refsum refsum rail vdd sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; reference half, matched to xlo
 
