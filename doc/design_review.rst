@@ -7,7 +7,8 @@ it. Findings R1 to R10 came before any design work. C1 and C2 came from a second
 of the plan and were then checked against the first transistor circuit. N1 to N9 came from
 measuring the first circuit at every corner and reading its netlists before the corners,
 mismatch and layout work. M1 to M3 came from the model, the crossings and the swing bench
-once the core was drawn.
+once the core was drawn. P1, P5, P6 and P8 came from a third reading, of the plan's change
+to a one-path CMFB and an enforced boost crossover, after the release with the core drawn.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +107,10 @@ once the core was drawn.
        an RC long before the core was biased, and the integrator then unwound what the
        unbiased core had put on it.
      - serious
-     - The trim stays preset until the sources-ready signal and for about 110 ns after it,
-       and the assist pulse speeds vb_sink. The row is still missed (doc/failures.rst).
-     - wake row at every corner, with the settling time of each bias line, the trim node,
-       vcmfb, the common mode and the differential output, and ready_ns
+     - The trim and its preset are gone with the one-path CMFB of P1, which holds no
+       state, and the assist pulse speeds vb_sink. The row is met at every corner.
+     - wake row at every corner, with the settling time of each bias line, vcmfb, the
+       regulated nodes, the common mode and the differential output, and ready_ns
    * - N2
      - Wake bench at fast_hot, first output 1.8% low. The sinks lead the sources, pull both
        outputs to about 40 mV and push the summing nodes below ground.
@@ -173,10 +174,11 @@ once the core was drawn.
        doublet adds a slow part of about 1% to the step, so a one-pole model with the ac
        run's pole settles 16 to 49% early.
      - moderate
-     - Not fixed in the circuit, because the settling row is met with its slow part
-       included. The model takes its pole from a 20 mV step of the transistors at the same
-       corner (Design failures, "Model settling").
-     - model bench (pole_hz beside ac_pole_hz), boost bench crossovers, settling row
+     - Closed with P6. Both boost loops now cross at least twice as high as the main loop,
+       the step is a single exponential, and the model takes its pole from the ac run
+       again, with the amplifier's input capacitance in its feedback factor (Design
+       failures, "Model settling, pole from the ac run again").
+     - model_settling row (pole from the ac deck), boost_ratio row, settling row
    * - M2
      - Fs, 1.08 V, 105 C. The auxn cascode goes into triode under a cascode gate of
        0.48 V, and the gain falls to 78.2 dB.
@@ -193,3 +195,44 @@ once the core was drawn.
        A level is kept only if the servo meets its DC equation, and unsolved levels count as
        below 66 dB (unsolved_points).
      - output_swing row at every corner
+   * - P1
+     - Every corner at 1.08 V. A one-path CMFB that mirrors only the output devices into
+       the vcmfb diode and subtracts the vcmo devices at the diode node follows their Vgs,
+       not vcmo (+70 mV at slow_cold, -77 mV at fast_hot).
+     - serious
+     - A differential-difference pair. The output devices and the vcmo devices each drain
+       into a matched PMOS diode, both halves are mirrored eight times, and their
+       difference goes into the vcmfb diode, whose standing current comes from the new
+       vb_cmfb line. I.R is 0.3 V at slow_cold. No integrator, trim, preset or timer is
+       left. The two halves' mismatch is not within 20 mV: ten fixed-seed samples give a
+       sigma of 41 mV at tt and 51 to 55 mV at slow_cold, mostly from the PMOS half loads
+       (open item cmfb_mismatch).
+     - cm_error_high and cm_error_low rows (swing bench, every corner), cmfb_stability and
+       wake rows, ``make crossings``
+   * - P5
+     - The sinks' 1.7 pF on a 30 uA vcmfb diode put its pole at 31 to 51 MHz. A pole at
+       three times a 30 to 60 MHz crossover would need about 166 uA in the diode.
+     - moderate
+     - The diode pole is cancelled by the source-resistor bypass zero, near 12 MHz. With the
+       1.5 pF output load of P6 the loop crosses at 6 to 10 MHz, below the plan's 30 to
+       60 MHz, with 79 to 97 degrees, and the common mode still settles inside the wake.
+     - cmfb_stability row at zero and 0.25 V per side, ``make crossings``
+   * - P6
+     - The main loop crossed at 50.8 MHz at slow_cold and the NMOS boost loop at 23 to
+       36 MHz, so twice the main loop was out of reach under the old 100 MHz cap, and the
+       boost doublet left a 5 to 12 ns tail in the step.
+     - moderate
+     - cotar_auxn got a cascoded short-L mirror and short pair cascodes, both auxiliary
+       amplifiers more follower and pair current, and each output 1.5 pF of cap_cmim, which
+       brings the main loop to 21 to 30 MHz. The boost loops cross at 2.08 to 2.69 times the
+       main loop, at least 8 times below the fold node's pole, with at least 56.9 degrees.
+       The boost bench measures the main loop on the same amplifier.
+     - boost_ratio row (at least 2), boost_n_stability and boost_p_stability rows,
+       model_settling row, ``make crossings``
+   * - P8
+     - cotar_cmfb broke its loop across an ideal 5 ohm resistor, which an extracted cell
+       would not keep and which sat between two analog blocks.
+     - moderate
+     - A minimum rsil resistor (xrw) between the diode node and vcmfb, both nets named, and
+       the cmfb bench breaks the loop across it.
+     - cmfb_stability row, on the schematic until cotar_cmfb is drawn
