@@ -418,28 +418,28 @@ ngspice has no periodic noise analysis, so the output noise of phase 2 is a cont
 estimate. benches/noise.spice holds the stage in phase 2 with noiseless bench servos and
 integrates the differential output noise from 1 kHz to 10 GHz.
 
-.. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit eb38615, core extracted)
+.. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit a32113b, core extracted)
    :header-rows: 1
 
    * - Corner
      - output_noise_uv (rms, differential)
      - ktc_output_uv
    * - tt
-     - 400
+     - 271
      - 129
    * - slow_cold
-     - 325
+     - 221
      - 113
    * - slow_hot
-     - 435
+     - 295
      - 145
    * - fast_hot
-     - 507
+     - 360
      - 145
 
 The sampled kT/C noise of the two Cs pairs, referred to the output, is printed beside it
-(ktc_output_uv). The amplifier's noise in phase 2 is about three times larger, because it
-reaches the output with the noise gain of 1/beta, about 3.4, over the closed-loop
+(ktc_output_uv). The amplifier's noise in phase 2 is about twice as large, because it
+reaches the output with the noise gain of 1/beta, about 3.6, over the closed-loop
 bandwidth. No breakdown by device was run. It is the figure to budget in the ADC.
 
 Model
