@@ -21,7 +21,7 @@ bias generator takes from a replica at the sinks' and sources' own current densi
                               │
  inp ─┐                       ▼
       ├─► cotar_core: PMOS pair, NMOS sinks, NMOS and PMOS regulated cascodes ─┬─► outp
- inn ─┘      ├─ cotar_auxn ×2   PMOS followers + cascoded NMOS pair            └─► outn
+ inn ─┘      ├─ cotar_auxn ×2   PMOS followers + cascoded NMOS pair            └─► outn, 1.5 pF each
              └─ cotar_auxp ×2   NMOS followers + PMOS pair
  outp, outn, vcmo ─► cotar_cmfb (differential-difference pair) ─► vcmfb (diode node) ─► share of the NMOS sinks
 ```
@@ -31,8 +31,8 @@ bias generator takes from a replica at the sinks' and sources' own current densi
 | cotar | cells/cotar.spice | top level, wiring only |
 | cotar_bias | cells/cotar_bias.spice | self-biased wide-swing masters, replicas for vref_n and vref_p, reference cut-off, wake assist into the NMOS master |
 | cotar_core | cells/cotar_core.spice | PMOS input pair, NMOS sinks (fixed part and CMFB share), regulated cascodes with rsil gate links, PMOS sources |
-| cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode |
-| cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode |
+| cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode: PMOS followers, cascoded NMOS pair, cascoded short-L PMOS mirror |
+| cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode: NMOS followers, PMOS pair, NMOS mirror |
 | cotar_cmfb | cells/cotar_cmfb.spice | differential-difference pair of four degenerated devices, each half into its own PMOS diode, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb |
 | cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake-assist pulse |
 | cotar_seq | rtl/cotar_seq.sv | burst sequencer: enable, wake count, non-overlapping phases with the top plates released first, power-down |
@@ -72,7 +72,8 @@ sample keeps its charge. When en rises:
 ## Model
 
 model/cotar_model.sv is a real-number model of the amplifier in its gain-of-2 stage
-(Cs = 1 pF, Cf = 0.5 pF, so the feedback factor is 1/3). While amplify is high, the
+(Cs = 1 pF, Cf = 0.5 pF). The feedback factor is beta = Cf / (Cs + Cf + Cin), where Cin is
+the amplifier's own input capacitance on each side (about 0.3 pF). While amplify is high, the
 differential output moves toward 2 vin / (1 + 1/(A beta)), where vin is the input held at
 the fall of sample, with the time constant 1 / (2 pi f_p (1 + A beta)) and never faster
 than the slew limit. While sample alone is high the outputs are shorted, and between the
@@ -96,18 +97,18 @@ compares the settling of the step bench's 0.5 V step with the model's own step.
 | Parameter | Meaning | Taken from |
 |---|---|---|
 | gain_db | open-loop DC gain | dc_gain_db of the ac deck |
-| pole_hz | open-loop dominant pole | the pole whose closed-loop step settles as a -10 to +10 mV step of the transistors does |
+| pole_hz | open-loop dominant pole | unity_hz over the DC gain, of the ac deck |
+| cin_pf | input capacitance, each side | cin_pf of the ac deck, at 1 MHz under the differential drive |
 | slew_v_per_us | differential output slew rate | steepest 1 ns of a -0.45 to +0.45 V step in the stage |
 | wake_ns | en to a settled output | the wake deck, measured as the wake bench measures it |
 | supply_ua | supply current, enabled | idd_ua of the supply deck |
 | sleep_ua | supply current in power-down | ipd_ua of the supply deck |
 
-The pole is not the ac deck's (unity_hz over the DC gain, printed as ac_pole_hz), because
-the boost loops leave a slow component of about 1% in the transistors' step that the
-open-loop gain-bandwidth does not show. With the ac deck's pole the model settled 16 to 49%
-early (Design failures, section Model settling). Note that wake_ns already holds the
-transistors' settling, so the model's first output after a wake comes one settling time
-later than theirs.
+Both boost loops cross at least twice as high as the main loop, so the transistors' step
+is a single exponential and the ac deck's pole describes it. Without Cin in the feedback
+factor the model settled 16 to 20% early (Design failures, section Model settling, pole
+from the ac run again). Note that wake_ns already holds the transistors' settling, so the
+model's first output after a wake comes one settling time later than theirs.
 
 `make burst` runs 200 conversions on the model in Icarus, as 20 bursts of 10 with a burst
 every 20 us, driven by rtl/cotar_seq.sv with a wake count of 80 cycles (400 ns). Its
@@ -225,6 +226,9 @@ Two make targets serve day-to-day work:
   at the slow and fast corners (both are also benches of `signoff/cotar.toml`).
 - `signoff sim signoff/cotar.toml noise --corner tt` prints the phase 2 output noise, a
   continuous-time estimate from .noise that no row binds, so `signoff run` leaves it out.
+- `signoff sim signoff/cotar.toml common_mode --corner tt --samples 10` prints the output
+  common-mode error at zero and at 0.25 V per side for ten fixed-seed mismatch samples. No
+  row binds it either; the swing bench's rows hold the error at the swing ends.
 
 Longer records are make targets whose last output is kept in `runs/`:
 
@@ -263,7 +267,7 @@ tests/faults/:
 | Fault | Slip | Caught by |
 |---|---|---|
 | auxn_inputs_swapped | the auxn pair's inputs swapped, so the boost loop feeds back positively | dc_gain |
-| auxn_compensation_oversized | the auxn compensation device drawn 15 um by 15 um instead of 1.5 um by 1.5 um, which slows the boost loop and the step and moves the model's pole | settling |
+| auxn_compensation_oversized | the auxn compensation device drawn 25 um by 25 um instead of 2.5 um by 2.5 um, which drops the NMOS boost loop far below the main loop and slows the step | settling |
 | pair_drain_wrong_fold | in the layout script, one input device's drains on the other fold node | lvs (signoff/cotar_core.toml) |
 | seq_gap_after_short | the sequencer's gap after phase 2 counted one clock short | logic_bench |
 
