@@ -447,17 +447,18 @@ Model
 
 model/cotar_model.sv is a real-number model of the amplifier in its gain-of-2 stage for
 chip-level simulation. While amplify is high the differential output moves toward
-2 vin / (1 + 1/(A beta)), where vin is the input held at the fall of sample, with the time
-constant 1 / (2 pi f_p (1 + A beta)) and never faster than the slew limit. While sample
+2 vin / (1 + 1/(A beta)), where vin is the input held at the fall of sample and
+beta = Cf / (Cs + Cf + Cin), with the time constant 1 / (2 pi f_p (1 + A beta)) and never
+faster than the slew limit. While sample
 alone is high the outputs are shorted, and until wake_ns after en rises they stay parked.
 The supply current is supply_ua when enabled and sleep_ua in power-down.
 
 The model bench takes every parameter from the transistors at the corner it runs at, with
 the core extracted, and compares the settling of the step bench's 0.5 V step with the
-model's own step. The pole is the one whose closed-loop step settles as a 20 mV transistor
-step does, not the ac run's, because the boost loops leave a slow part in the step that the
-open-loop gain-bandwidth does not show (finding M1 of the design review). The ac run's pole
-is printed beside it.
+model's own step. The pole is the ac run's, unity_hz over the DC gain, and Cin is the
+amplifier's input capacitance on each side, which the ac run prints at 1 MHz. Both boost
+loops cross at least twice as high as the main loop, so the step has no slow part that the
+open-loop gain-bandwidth misses (findings M1 and P6 of the design review).
 
 .. list-table:: Model bench, same run as the performance table
    :header-rows: 1
