@@ -370,19 +370,21 @@ The benches print more figures beside the rows. These are from the same run.
 
 The slew rate is the model bench's (steepest 1 ns of a 0.9 V step in the stage), and the
 enabled supply current at corners other than tt comes from the same bench's supply deck.
-The swing bench refused one level at tt for want of an operating point, and its range there
-is the one proven on solved levels (finding M3 of the design review).
 
 Known limits:
 
-- The wake row is missed at slow_cold, 425.0 ns against 400 ns. The output common mode is
-  the last signal to settle, because the CMFB trim is preset to a value up to 70 mV of
-  common mode from its final one at that corner. Four attempts are recorded in Design
-  failures.
-- At the range crossings outside the four corners (runs/crossings.txt, same commit) the
-  gain is at least 81.0 dB, but the wake takes up to 475 ns (ss with bcs passives, 1.08 V,
-  105 C). The level shift still carries iref through an rppd (finding N4 of the design
-  review), which costs 2.5 dB of gain at ss with bcs resistors.
+- The CMFB holds the common mode within 20 mV of vcmo at the swing ends at every corner,
+  but its two halves do not match that well. Ten fixed-seed mismatch samples give a sigma
+  of 35 to 44 mV of common-mode error, worst +94.7 mV at the upper swing end at slow_cold
+  (open item cmfb_mismatch).
+- At the range crossings outside the four corners (runs/crossings.txt, commit 7656260)
+  every row that applies is met, with the gain at 81.9 dB at worst, the wake at 307.1 ns at
+  worst and the boost ratio at 2.15 at worst. At sf, 1.08 V, -40 C the cmfb bench found no
+  operating point at 0.25 V per side, so its margin there is not measured. The level shift
+  still carries iref through an rppd (finding N4 of the design review), which costs 2.3 dB
+  of gain at ss with bcs resistors.
+- The held sample comes back within 0.1% of twice the held input at every corner, but not
+  within 0.05%.
 
 Curves
 ------
@@ -624,8 +626,8 @@ Area
      - Area
      - Source
    * - cotar_core with its four auxiliary amplifiers
-     - 116.06 um x 172.13 um
-     - 19,978 um2
+     - 136.88 um x 172.84 um
+     - 23,658 um2
      - drawn GDS (layout/cotar_core.py)
    * - cotar_bias, cotar_cmfb, cotar_enable
      - not drawn
@@ -709,8 +711,11 @@ Follower current set by the boost loop's pole
      \;\Rightarrow\;
      I_f \ge 2 \pi \cdot 5 f_b \, C_{g,a}\, n\, U_T
 
-  With f_b = 35 MHz, C_g,a = 50 fF (the 3u/2u pair device and its wiring), n = 1.3 and
-  U_T = 32.5 mV at 105 C, I_f must be at least 2.3 uA. The followers run at about 5 uA.
+  With f_b = 55 MHz (slow_hot), C_g,a of about 25 fF (the 2u/0.5u pair device and its
+  wiring), n = 1.3 and U_T = 32.5 mV at 105 C, I_f must be at least 1.8 uA. The followers
+  run at about 9 uA, because the same budget holds at the crossings and the follower's own
+  junctions add to C_g,a. The main loop is held near 30 MHz at tt by 1.5 pF on each output,
+  so that f_b can be twice as high.
 
 Replica reference
   Over -40 to 105 C, V_GS(n) - V_SG(p) drifts by about 45 mV, while the sinks' saturation
