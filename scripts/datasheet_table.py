@@ -70,22 +70,27 @@ def label(row, netlist):
 
 def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
     if "min" in row:
         return f"at least {row['min']:g}{unit}"
     return f"at most {row['max']:g}{unit}"
+
+
+def margin(row, value):
+    """How far a value lies inside its bounds; negative outside."""
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
 
 
 HEADINGS = ["Row", "Limit", "Worst (where)", "Best (where)", "Label", "Status"]
 
 
 def cells(name, row, kept):
-    lower = "min" in row
-    ordered = sorted(kept, key=lambda item: item[0], reverse=not lower)
+    ordered = sorted(kept, key=lambda item: (margin(row, item[0]), item[0]))
     worst, best = ordered[0], ordered[-1]
     if row.get("statistic") == "sigma":
         worst = best = max(kept, key=lambda item: item[0])
-    bound = row["min"] if lower else row["max"]
-    met = worst[0] >= bound if lower else worst[0] <= bound
+    met = margin(row, worst[0]) >= 0
     status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
     unit = f" {row['unit']}" if row.get("unit") else ""
     return [

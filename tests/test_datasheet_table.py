@@ -70,3 +70,16 @@ def test_markdown_rows_match_the_list_table(tmp_path, two_rows):
     text = table(read_values(write(tmp_path, lines)), markdown=True)
     assert text.splitlines()[0] == "| Row | Limit | Worst (where) | Best (where) | Label | Status |"
     assert "| settling | at most 150 ns | 64.7 ns (fast_hot) | 64.7 ns (fast_hot) | cotar_core extracted | met |" in text
+
+
+def test_two_sided_row_in_either_order(tmp_path, monkeypatch):
+    chosen = {"cm_error": {"name": "cm_error", "figure": "swing.cm_error_mv", "min": -20, "max": 20, "unit": "mV"}}
+    monkeypatch.setattr(datasheet_table, "rows", lambda: chosen)
+    monkeypatch.setattr(datasheet_table, "drawn", lambda: ["cotar_core"])
+    lines = ["cm_error,tt,-3.1,mV,extracted", "cm_error,slow_cold,24.5,mV,extracted", "cm_error,slow_hot,-12.1,mV,extracted"]
+    forward = table(read_values(write(tmp_path, lines)), markdown=True)
+    backward = table(read_values(write(tmp_path, lines[::-1])), markdown=True)
+    assert forward == backward
+    assert "| cm_error | -20 to 20 mV | 24.5 mV (slow_cold) | -3.1 mV (tt) | extracted | missed |" in forward
+    inside = table(read_values(write(tmp_path, lines[::2])), markdown=True)
+    assert "| -12.1 mV (slow_hot) | -3.1 mV (tt) | extracted | met |" in inside
