@@ -58,8 +58,8 @@ crossings: gds
 
 # 200 conversions on the model in 20 bursts of 10, driven by the sequencer
 # The parameters are typed in from one run of the model bench at tt, named in runs/burst.txt.
-BURST_PARAMETERS := gain_db=90.985 pole_hz=2886.9 slew_v_per_us=86.886 wake_ns=321.64 supply_ua=485.74 sleep_ua=0.003527
-BURST_SOURCE := signoff sim signoff/cotar.toml model --corner tt, core extracted, at commit c1f7d5a
+BURST_PARAMETERS := gain_db=89.491 pole_hz=2850.7 cin_pf=0.3202 slew_v_per_us=52.731 wake_ns=275.68 supply_ua=618.59 sleep_ua=0.004543
+BURST_SOURCE := the model bench at tt in .ci/run on a clean clone, core extracted, at commit bd4545b
 BURST_COMPILE := iverilog -g2012 $(BURST_PARAMETERS:%=-Pcotar_burst_tb.%) -o build/burst/burst.vvp \
 	rtl/cotar_seq.sv model/cotar_model.sv model/cotar_burst_tb.sv
 burst:
