@@ -123,34 +123,36 @@ The datasheet, doc/datasheet.rst, describes Cotar for a chip team: pins, operati
 every row with its worst and best figure, the main curves, noise, the model, the sequencer,
 the area and what changed from the published circuit.
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit eb38615, at
+Every figure below comes from one run of `.ci/run` on a clean clone at commit bd4545b, at
 the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
-fast_hot). In `signoff/cotar.toml` cotar_core is extracted from its drawn layout
-(capacitance only) and cotar_bias, cotar_cmfb and cotar_enable are schematics with
-estimated wire loads. signoff prints these rows as "on the schematic", because part of the
-circuit is not drawn. The table is written by `python3 scripts/datasheet_table.py --markdown`
-from that run's build/signoff/cotar/spec/values.csv. Only the rows marked met are met; the
-others are on `signoff/pending`.
+fast_hot), with an empty HOME. It ended with SIGNOFF PASS for both configurations and took
+16 min 1 s of wall time on 8 cores, with nothing else running. In `signoff/cotar.toml`
+cotar_core is extracted from its drawn layout (capacitance only) and cotar_bias, cotar_cmfb
+and cotar_enable are schematics with estimated wire loads. signoff prints these rows as "on
+the schematic", because part of the circuit is not drawn. The table is written by
+`python3 scripts/datasheet_table.py --markdown` from that run's
+build/signoff/cotar/spec/values.csv. The one row marked missed is a stretch row, which
+gates nothing and stands on `signoff/pending`.
 
 | Row | Limit | Worst (where) | Best (where) | Label | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 84.82 dB (slow_hot) | 90.98 dB (tt) | cotar_core extracted | met |
-| phase_margin | at least 55 deg | 93.22 deg (slow_hot) | 96.07 deg (fast_hot) | cotar_core extracted | met |
-| settling | at most 150 ns | 57.06 ns (fast_hot) | 29.2 ns (slow_cold) | cotar_core extracted | met |
-| output_swing | at least 1 Vpp | 1.028 Vpp (slow_hot vdd=1.08) | 1.3 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
-| wake | at most 400 ns | 425 ns (slow_cold) | 321.6 ns (tt) | cotar_core extracted | missed |
-| supply_current | at most 1000 uA | 485.7 uA (tt) | 485.7 uA (tt) | cotar_core extracted | met |
-| sleep_current | at most 1 uA | 0.4333 uA (fast_hot) | 0.4333 uA (fast_hot) | cotar_core extracted | met |
-| offset_sigma | at most 2 mV | 0.9386 mV (tt, sigma of 30 samples) | 0.9386 mV (tt, sigma of 30 samples) | cotar_core extracted | met (stretch) |
-| dc_gain_typical | at least 90 dB | 90.98 dB (tt) | 90.98 dB (tt) | cotar_core extracted | met (stretch) |
-| dc_gain_mismatch | at least 80 dB | 84.43 dB (slow_hot sample 10) | 91.09 dB (tt sample 1) | cotar_core extracted | met |
-| function_typical | at most 0.1 % of 1 V | 0.0361 % of 1 V (tt) | 0.0361 % of 1 V (tt) | cotar_core extracted | met |
-| function | at most 0.1 % of 1 V | 0.05536 % of 1 V (fast_hot) | 0.02976 % of 1 V (slow_cold) | cotar_core extracted | met |
-| boost_n_stability | at least 50 deg | 62.2 deg (slow_cold) | 64.55 deg (fast_hot) | cotar_core extracted | met |
-| boost_p_stability | at least 50 deg | 59.55 deg (slow_cold) | 64.22 deg (slow_hot) | cotar_core extracted | met |
-| cmfb_stability | at least 50 deg | 53 deg (fast_hot) | 84.36 deg (slow_cold) | cotar_core extracted | met |
-| startup | at most 1000 ns | 353.1 ns (slow_cold) | 143.2 ns (tt) | cotar_core extracted | met |
-| model_settling | at most 15 % | 4.143 % (slow_hot) | 2.622 % (tt) | model against core extracted | met |
+| dc_gain | at least 80 dB | 84.18 dB (slow_hot) | 89.49 dB (tt) | cotar_core extracted | met |
+| phase_margin | at least 55 deg | 97.67 deg (slow_hot) | 99.49 deg (fast_hot) | cotar_core extracted | met |
+| settling | at most 150 ns | 70.78 ns (slow_hot) | 51.42 ns (slow_cold) | cotar_core extracted | met |
+| output_swing | at least 1 Vpp | 1.03 Vpp (slow_hot vdd=1.08) | 1.323 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
+| wake | at most 400 ns | 317 ns (slow_cold) | 275.7 ns (tt) | cotar_core extracted | met |
+| supply_current | at most 1000 uA | 618.6 uA (tt) | 618.6 uA (tt) | cotar_core extracted | met |
+| sleep_current | at most 1 uA | 0.5241 uA (fast_hot) | 0.5241 uA (fast_hot) | cotar_core extracted | met |
+| offset_sigma | at most 2 mV | 1.407 mV (tt, sigma of 30 samples) | 1.407 mV (tt, sigma of 30 samples) | cotar_core extracted | met (stretch) |
+| dc_gain_typical | at least 90 dB | 89.49 dB (tt) | 89.49 dB (tt) | cotar_core extracted | missed (stretch) |
+| dc_gain_mismatch | at least 80 dB | 83.86 dB (slow_hot sample 6) | 89.83 dB (slow_cold sample 5) | cotar_core extracted | met |
+| function_typical | at most 0.1 % of 1 V | 0.0347 % of 1 V (tt) | 0.0347 % of 1 V (tt) | cotar_core extracted | met |
+| function | at most 0.1 % of 1 V | 0.05701 % of 1 V (fast_hot) | 0.0335 % of 1 V (slow_cold) | cotar_core extracted | met |
+| boost_n_stability | at least 50 deg | 59.36 deg (tt) | 64.57 deg (fast_hot) | cotar_core extracted | met |
+| boost_p_stability | at least 50 deg | 61.74 deg (slow_cold) | 64.64 deg (slow_hot) | cotar_core extracted | met |
+| cmfb_stability | at least 50 deg | 79.11 deg (fast_hot) | 96.79 deg (slow_cold) | cotar_core extracted | met |
+| startup | at most 1000 ns | 106.4 ns (slow_hot) | 56.4 ns (tt) | cotar_core extracted | met |
+| model_settling | at most 15 % | 3.551 % (tt) | 0.1798 % (slow_hot) | model against core extracted | met |
 | logic_bench | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
 | flow_setup_slow | at least 0 ns | 1.152 ns (one run) | 1.152 ns (one run) | routed netlist | met |
@@ -158,39 +160,48 @@ others are on `signoff/pending`.
 | flow_setup_fast | at least 0 ns | 2.704 ns (one run) | 2.704 ns (one run) | routed netlist | met |
 | flow_hold_fast | at least 0 ns | 0.149 ns (one run) | 0.149 ns (one run) | routed netlist | met |
 | flow_routing | at most 0 | 0 (one run) | 0 (one run) | routed netlist | met |
-| wake_held_sample | at most 0.1 % | 0.07156 % (slow_hot) | 0.0623 % (slow_cold) | cotar_core extracted | met |
+| wake_held_sample | at most 0.1 % | 0.09111 % (fast_hot) | 0.07335 % (slow_cold) | cotar_core extracted | met |
+| boost_ratio | at least 2 | 2.091 (fast_hot) | 2.727 (slow_hot) | cotar_core extracted | met |
+| cm_error_high | -20 to 20 mV | -12.1 mV (slow_cold vdd=1.08) | -3.108 mV (tt vdd=1.08) | cotar_core extracted | met |
+| cm_error_low | -20 to 20 mV | -12.1 mV (slow_cold vdd=1.08) | -3.108 mV (tt vdd=1.08) | cotar_core extracted | met |
 
 The same run judged `signoff/cotar_core.toml`, the drawn core alone at tt, slow_cold and
 fast_hot: DRC and LVS clean, and SIGNOFF PASS.
 
 | Row of the drawn core | Limit | Figure | Label |
 |---|---|---|---|
-| boost_n_margin | at least 50 deg | 62.2 deg (slow_cold), 64.6 deg best | extracted |
+| boost_n_margin | at least 50 deg | 59.4 deg (tt), 64.6 deg best | extracted |
 | latchup_tie_distance (LU.b) | at most 20 um | 16.4 um | drawn GDS |
 | wide_metal_spacing | at least 0 um | 0.16 um | drawn GDS |
-| area, reported | not bound | 116.06 um x 172.13 um, 19,978 um2 | drawn GDS |
+| area, reported | not bound | 136.88 um x 172.84 um, 23,658 um2 | drawn GDS |
 
 Figures the benches print beside the rows, from the same run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| rout_n_mohm, NMOS side | 39.9 | 43.4 | 22.6 | 21.9 |
-| rout_p_mohm, PMOS side | 49.7 | 28.8 | 33.1 | 54.8 |
-| input_cm_v in the step bench | 0.2500 | 0.2500 | 0.2500 | 0.2501 |
-| wake ready_ns, sources ready after en | 38.4 | 64.6 | 49.3 | 30.2 |
-| wake sum_min_v, lowest summing node | 0.104 | -0.043 | 0.120 | 0.082 |
-| swing cm_error at the ends found, mV | -15.4 | -30.3 | -10.9 | -10.7 |
-| swing unsolved_points | 1 | 0 | 0 | 0 |
-| function excursion_v, largest phase-edge excursion | 0.051 | 0.033 | 0.041 | 0.071 |
-| model pole_hz (used) and ac_pole_hz | 2887, 4000 | 4063, 4786 | 4839, 5941 | 3022, 5799 |
+| rout_n_mohm, NMOS side | 33.8 | 43.2 | 21.1 | 18.0 |
+| rout_p_mohm, PMOS side | 41.5 | 24.5 | 30.5 | 47.4 |
+| main loop crossover in the boost bench, MHz | 27.6 | 29.4 | 20.3 | 26.1 |
+| NMOS and PMOS boost crossovers, MHz | 71.8, 90.0 | 77.3, 106.4 | 55.4, 71.0 | 54.6, 75.0 |
+| fold-node pole over the NMOS boost crossover | 8.5 | 9.4 | 8.5 | 8.6 |
+| cmfb crossover at zero, MHz | 8.8 | 6.6 | 5.6 | 9.9 |
+| input_cm_v in the step bench | 0.2500 | 0.2499 | 0.2499 | 0.2501 |
+| wake ready_ns, sources ready after en | 39.4 | 63.6 | 52.9 | 33.0 |
+| wake, differential output and common mode in band, ns after en | 106.9, 275.7 | 178.5, 317.0 | 168.4, 305.9 | 108.8, 283.8 |
+| wake sum_min_v, lowest summing node | 0.033 | 0.133 | -0.010 | 0.036 |
+| swing unsolved_points | 0 | 0 | 0 | 0 |
+| function excursion_v, largest phase-edge excursion | 0.024 | 0.015 | 0.019 | 0.034 |
+| model pole_hz and cin_pf (pF) | 2851, 0.320 | 3088, 0.324 | 3828, 0.304 | 4276, 0.317 |
+| CMFB supply current, uA | 93.2 | | | 122.8 |
 
 The flow bench gave 1.152 ns of setup and 0.413 ns of hold slack at the slow corner, 2.704
 and 0.149 ns at the fast corner, no violation after routing, and 14.88 ns of non-overlap at
-the phase outputs at the slow corner. `make burst` (runs/burst.txt, model) gave a worst
-conversion error of 0.0041% of 1 V and 106.9 uA of mean supply current over 200
-conversions in 20 bursts. The lowest cascode current during the step is in
-runs/cascode.txt (schematic), and the crossings of the supply and temperature ranges are in
-runs/crossings.txt. CI took 34 min on 8 cores for that run, with a crossings run beside it.
+the phase outputs at the slow corner. `make burst` (runs/burst.txt, model, on the tt
+parameters of the same run) gave a worst conversion error of 0.0059% of 1 V and 136.1 uA of
+mean supply current over 200 conversions in 20 bursts. The lowest cascode current during
+the step is in runs/cascode.txt (schematic, 22 uA at worst), and the crossings of the
+supply and temperature ranges are in runs/crossings.txt (commit 7656260, the same circuit
+and benches).
 
 The plots come from the same run: the open-loop gain and phase, the step and the wake at
 each corner, the swing curve at 1.08 V, the six conversions of the function bench at tt and
