@@ -65,8 +65,12 @@ conversion rate of 2.5 MS/s (400 ns per conversion).
      - 0.29 to 0.79 V
      - 0.25 V either way about vcmo, the 1.0 Vpp differential row
    * - feedback factor
-     - 0.29
-     - Cf / (Cf + Cs + Cin), with about 0.15 pF of input capacitance
+     - 0.275
+     - Cf / (Cf + Cs + Cin), with 0.30 to 0.32 pF of input capacitance
+   * - output load inside the amplifier
+     - 1.5 pF each side
+     - cap_cmim on outp and outn, which holds the main loop near 28 MHz at tt so that both
+       boost loops cross at least twice as high
    * - reference current
      - 10 uA
      - the bias generator copies it to 160 uA of tail, 180 uA per sink and 100 uA per
@@ -114,7 +118,7 @@ Performance
 -----------
 
 Every figure in this section comes from one run of ``.ci/run`` on a clean clone at commit
-eb38615, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
+bd4545b, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
 slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
 cotar_core, with its four auxiliary amplifiers, is extracted from its drawn layout
 (capacitance only), and cotar_bias, cotar_cmfb and cotar_enable are schematics with
@@ -122,7 +126,8 @@ estimated wire loads, so a transistor figure is labelled "core extracted". The m
 compares the model with the transistors at the same corner, and the logic and flow rows
 come from the RTL and the routed sequencer. The swing row is judged at 1.08 V at every
 corner. The table is written by ``python3 scripts/datasheet_table.py`` from that run's
-values (build/signoff/cotar/spec/values.csv). A missed row stays on signoff/pending.
+values (build/signoff/cotar/spec/values.csv). The one missed row, dc_gain_typical, is a
+stretch row and stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -135,104 +140,104 @@ values (build/signoff/cotar/spec/values.csv). A missed row stays on signoff/pend
      - Status
    * - dc_gain
      - at least 80 dB
-     - 84.82 dB (slow_hot)
-     - 90.98 dB (tt)
+     - 84.18 dB (slow_hot)
+     - 89.49 dB (tt)
      - cotar_core extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 93.22 deg (slow_hot)
-     - 96.07 deg (fast_hot)
+     - 97.67 deg (slow_hot)
+     - 99.49 deg (fast_hot)
      - cotar_core extracted
      - met
    * - settling
      - at most 150 ns
-     - 57.06 ns (fast_hot)
-     - 29.2 ns (slow_cold)
+     - 70.78 ns (slow_hot)
+     - 51.42 ns (slow_cold)
      - cotar_core extracted
      - met
    * - output_swing
      - at least 1 Vpp
-     - 1.028 Vpp (slow_hot vdd=1.08)
-     - 1.3 Vpp (slow_cold vdd=1.08)
+     - 1.03 Vpp (slow_hot vdd=1.08)
+     - 1.323 Vpp (slow_cold vdd=1.08)
      - cotar_core extracted
      - met
    * - wake
      - at most 400 ns
-     - 425 ns (slow_cold)
-     - 321.6 ns (tt)
+     - 317 ns (slow_cold)
+     - 275.7 ns (tt)
      - cotar_core extracted
-     - missed
+     - met
    * - supply_current
      - at most 1000 uA
-     - 485.7 uA (tt)
-     - 485.7 uA (tt)
+     - 618.6 uA (tt)
+     - 618.6 uA (tt)
      - cotar_core extracted
      - met
    * - sleep_current
      - at most 1 uA
-     - 0.4333 uA (fast_hot)
-     - 0.4333 uA (fast_hot)
+     - 0.5241 uA (fast_hot)
+     - 0.5241 uA (fast_hot)
      - cotar_core extracted
      - met
    * - offset_sigma
      - at most 2 mV
-     - 0.9386 mV (tt, sigma of 30 samples)
-     - 0.9386 mV (tt, sigma of 30 samples)
+     - 1.407 mV (tt, sigma of 30 samples)
+     - 1.407 mV (tt, sigma of 30 samples)
      - cotar_core extracted
      - met (stretch)
    * - dc_gain_typical
      - at least 90 dB
-     - 90.98 dB (tt)
-     - 90.98 dB (tt)
+     - 89.49 dB (tt)
+     - 89.49 dB (tt)
      - cotar_core extracted
-     - met (stretch)
+     - missed (stretch)
    * - dc_gain_mismatch
      - at least 80 dB
-     - 84.43 dB (slow_hot sample 10)
-     - 91.09 dB (tt sample 1)
+     - 83.86 dB (slow_hot sample 6)
+     - 89.83 dB (slow_cold sample 5)
      - cotar_core extracted
      - met
    * - function_typical
      - at most 0.1 % of 1 V
-     - 0.0361 % of 1 V (tt)
-     - 0.0361 % of 1 V (tt)
+     - 0.0347 % of 1 V (tt)
+     - 0.0347 % of 1 V (tt)
      - cotar_core extracted
      - met
    * - function
      - at most 0.1 % of 1 V
-     - 0.05536 % of 1 V (fast_hot)
-     - 0.02976 % of 1 V (slow_cold)
+     - 0.05701 % of 1 V (fast_hot)
+     - 0.0335 % of 1 V (slow_cold)
      - cotar_core extracted
      - met
    * - boost_n_stability
      - at least 50 deg
-     - 62.2 deg (slow_cold)
-     - 64.55 deg (fast_hot)
+     - 59.36 deg (tt)
+     - 64.57 deg (fast_hot)
      - cotar_core extracted
      - met
    * - boost_p_stability
      - at least 50 deg
-     - 59.55 deg (slow_cold)
-     - 64.22 deg (slow_hot)
+     - 61.74 deg (slow_cold)
+     - 64.64 deg (slow_hot)
      - cotar_core extracted
      - met
    * - cmfb_stability
      - at least 50 deg
-     - 53 deg (fast_hot)
-     - 84.36 deg (slow_cold)
+     - 79.11 deg (fast_hot)
+     - 96.79 deg (slow_cold)
      - cotar_core extracted
      - met
    * - startup
      - at most 1000 ns
-     - 353.1 ns (slow_cold)
-     - 143.2 ns (tt)
+     - 106.4 ns (slow_hot)
+     - 56.4 ns (tt)
      - cotar_core extracted
      - met
    * - model_settling
      - at most 15 %
-     - 4.143 % (slow_hot)
-     - 2.622 % (tt)
+     - 3.551 % (tt)
+     - 0.1798 % (slow_hot)
      - model against core extracted
      - met
    * - logic_bench
@@ -279,8 +284,26 @@ values (build/signoff/cotar/spec/values.csv). A missed row stays on signoff/pend
      - met
    * - wake_held_sample
      - at most 0.1 %
-     - 0.07156 % (slow_hot)
-     - 0.0623 % (slow_cold)
+     - 0.09111 % (fast_hot)
+     - 0.07335 % (slow_cold)
+     - cotar_core extracted
+     - met
+   * - boost_ratio
+     - at least 2
+     - 2.091 (fast_hot)
+     - 2.727 (slow_hot)
+     - cotar_core extracted
+     - met
+   * - cm_error_high
+     - -20 to 20 mV
+     - -12.1 mV (slow_cold vdd=1.08)
+     - -3.108 mV (tt vdd=1.08)
+     - cotar_core extracted
+     - met
+   * - cm_error_low
+     - -20 to 20 mV
+     - -12.1 mV (slow_cold vdd=1.08)
+     - -3.108 mV (tt vdd=1.08)
      - cotar_core extracted
      - met
 
@@ -296,7 +319,7 @@ fast_hot, with DRC clean, LVS matched and SIGNOFF PASS.
      - Label
    * - boost_n_margin
      - at least 50 deg
-     - 62.2 deg (slow_cold), 64.6 deg best
+     - 59.4 deg (tt), 64.6 deg best
      - extracted
    * - latchup_tie_distance (LU.b)
      - at most 20 um
@@ -318,55 +341,75 @@ The benches print more figures beside the rows. These are from the same run.
      - slow_hot
      - fast_hot
    * - output resistance, NMOS side (Mohm)
-     - 39.9
-     - 43.4
-     - 22.6
-     - 21.9
+     - 33.8
+     - 43.2
+     - 21.1
+     - 18.0
    * - output resistance, PMOS side (Mohm)
-     - 49.7
-     - 28.8
-     - 33.1
-     - 54.8
+     - 41.5
+     - 24.5
+     - 30.5
+     - 47.4
+   * - main loop crossover (MHz)
+     - 27.6
+     - 29.4
+     - 20.3
+     - 26.1
    * - NMOS boost loop crossover (MHz)
-     - 32.4
-     - 39.6
-     - 25.3
-     - 26.9
+     - 71.8
+     - 77.3
+     - 55.4
+     - 54.6
    * - PMOS boost loop crossover (MHz)
-     - 46.4
-     - 53.5
-     - 36.4
-     - 39.1
+     - 90.0
+     - 106.4
+     - 71.0
+     - 75.0
+   * - fold-node pole over the NMOS boost crossover
+     - 8.5
+     - 9.4
+     - 8.5
+     - 8.6
+   * - common-mode loop crossover at zero output (MHz)
+     - 8.8
+     - 6.6
+     - 5.6
+     - 9.9
+   * - input capacitance of each input (pF)
+     - 0.320
+     - 0.324
+     - 0.304
+     - 0.317
    * - slew rate of the differential output (V/us)
-     - 86.9
-     - 80.8
-     - 70.9
-     - 87.1
+     - 52.7
+     - 45.4
+     - 44.0
+     - 56.9
    * - enabled supply current (uA)
-     - 485.7
-     - 458.5
-     - 464.8
-     - 513.3
+     - 618.6
+     - 568.4
+     - 590.5
+     - 669.7
    * - sources ready after en (ns)
-     - 38.4
-     - 64.6
-     - 49.3
-     - 30.2
+     - 39.4
+     - 63.6
+     - 52.9
+     - 33.0
    * - lowest summing node during the wake (V)
-     - 0.104
-     - -0.043
-     - 0.120
-     - 0.082
-   * - largest phase-edge excursion in the function bench (V)
-     - 0.051
      - 0.033
-     - 0.041
-     - 0.071
+     - 0.133
+     - -0.010
+     - 0.036
+   * - largest phase-edge excursion in the function bench (V)
+     - 0.024
+     - 0.015
+     - 0.019
+     - 0.034
    * - common-mode error at the swing ends (mV)
-     - -15.4
-     - -30.3
-     - -10.9
-     - -10.7
+     - -3.1
+     - -12.1
+     - -10.3
+     - -5.6
 
 The slew rate is the model bench's (steepest 1 ns of a 0.9 V step in the stage), and the
 enabled supply current at corners other than tt comes from the same bench's supply deck.
@@ -471,61 +514,61 @@ open-loop gain-bandwidth misses (findings M1 and P6 of the design review).
      - slow_hot
      - fast_hot
    * - gain_db
-     - 90.98
-     - 90.17
-     - 84.82
-     - 86.78
-   * - pole_hz (used)
-     - 2887
-     - 4063
-     - 4839
-     - 3022
-   * - ac_pole_hz (printed only)
-     - 4000
-     - 4786
-     - 5941
-     - 5799
+     - 89.49
+     - 89.28
+     - 84.18
+     - 85.20
+   * - pole_hz
+     - 2851
+     - 3088
+     - 3828
+     - 4276
+   * - cin_pf
+     - 0.320
+     - 0.324
+     - 0.304
+     - 0.317
    * - slew_v_per_us
-     - 86.9
-     - 80.8
-     - 70.9
-     - 87.1
+     - 52.7
+     - 45.4
+     - 44.0
+     - 56.9
    * - wake_ns
-     - 321.6
-     - 425.0
-     - 389.6
-     - 375.8
+     - 275.7
+     - 317.0
+     - 305.9
+     - 283.8
    * - supply_ua
-     - 485.7
-     - 458.5
-     - 464.8
-     - 513.3
+     - 618.6
+     - 568.4
+     - 590.5
+     - 669.7
    * - sleep_ua
-     - 0.0035
+     - 0.0045
      - 0.0003
-     - 0.046
-     - 0.433
+     - 0.056
+     - 0.524
    * - transistor step settling (ns)
-     - 36.56
-     - 29.20
-     - 45.09
-     - 57.06
+     - 54.13
+     - 51.42
+     - 70.79
+     - 55.96
    * - model step settling (ns)
-     - 35.60
-     - 28.33
-     - 43.22
-     - 55.03
+     - 52.21
+     - 50.20
+     - 70.66
+     - 56.62
    * - settle_error_pct
-     - 2.62
-     - 2.98
-     - 4.14
-     - 3.56
+     - 3.55
+     - 2.38
+     - 0.18
+     - 1.17
 
 ``make burst`` runs 200 conversions on the model in 20 bursts of 10, one burst every 20 us,
 driven by the sequencer with a wake count of 80 clocks. runs/burst.txt records its command
-and the tt parameters it used (from the model bench at commit c1f7d5a, whose tt figures
-equal those above). It gives a worst error of 0.0041% of 1 V against twice the held input,
-a mean supply current of 106.9 uA over the duty cycle and 400 us of simulated time (model).
+and the tt parameters it used (those above). It gives a worst error of 0.0059% of 1 V
+against twice the held input, a mean supply current of 136.1 uA over the duty cycle and
+400 us of simulated time (model).
 
 Sequencer
 ---------
