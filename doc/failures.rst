@@ -543,3 +543,25 @@ The figures above are on the core before its outputs got 1.5 pF each. With that 
 loop crosses at 5.6 to 10.4 MHz with 79 to 97 degrees, the wake takes 271 to 308 ns and the
 error at the swing ends is -5.9 to -14.3 mV (``signoff sim`` of the cmfb, wake and swing
 benches, core extracted, other blocks schematic).
+
+Common-mode loop bench at a crossing
+------------------------------------
+
+In the crossings run at commit 7656260 the cmfb bench gave no margin at sf, 1.08 V, -40 C.
+The ac run at +0.25 V per side solves its own operating point, and there ngspice's gmin and
+source stepping both failed, so the loop gain never crossed 0 dB. The runs at zero and at
+-0.25 V per side solved, with 92.5 and 83.3 degrees. A DC sweep of the output level before
+the ac run did not help, because ngspice solves the ac run's operating point from scratch.
+The case is listed on signoff/pending (crossings) and is not mended. The swing bench had
+the same trouble until it became one DC sweep.
+
+Gain at typical after the faster boost loops
+--------------------------------------------
+
+The stretch row dc_gain_typical (90 dB at tt) fell from 90.98 to 89.49 dB when the
+auxiliary amplifiers were rebuilt for speed. The 12u/6u load of cotar_auxn became a
+cascoded 8u/0.3u mirror and cotar_auxp got a shorter pair and a 6u/1.5u load, and each
+side's output resistance at tt fell by 6 to 16% (NMOS side 39.9 to 33.8 Mohm, PMOS side
+49.7 to 41.5 Mohm). The binding rows keep their margin (84.18 dB at slow_hot), and the
+stretch row is listed on signoff/pending.
+
