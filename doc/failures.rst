@@ -550,7 +550,7 @@ Common-mode loop bench at a crossing
 In the crossings run at commit 7656260 the cmfb bench gave no margin at sf, 1.08 V, -40 C.
 The ac run at +0.25 V per side solves its own operating point, and there ngspice's gmin and
 source stepping both failed, so the loop gain never crossed 0 dB. The runs at zero and at
--0.25 V per side solved, with 92.5 and 83.3 degrees. A DC sweep of the output level before
+-0.25 V per side solved, with 92.5 and 88.8 degrees. A DC sweep of the output level before
 the ac run did not help, because ngspice solves the ac run's operating point from scratch.
 The case is listed on signoff/pending (crossings) and is not mended. The swing bench had
 the same trouble until it became one DC sweep.
