@@ -540,10 +540,6 @@ for net, trunk in trunks.items():
 # the plate, to the output trunk, each by a Metal4 strap. The two output straps run at
 # different heights, so they can never cross.
 
-def via_cut(spec, x, y, size=CUT):
-    square(spec, x, y, size)
-
-
 for index, spec in enumerate(CAPS):
     device = DEVICES[spec["dev"]]
     out_net, plate_net = device["nets"]
@@ -563,20 +559,20 @@ for index, spec in enumerate(CAPS):
     assert pad_y + 1500 < high, "the output pad lies above the output trunk"
     rect(METAL5, pad_x - 1500, pad_y - 1500, pad_x + 1500, pad_y + 1500)
     rect(TOPMETAL1, pad_x - 1500, top_plate.top - 1500, pad_x + 1500, pad_y + 1500)
-    via_cut(TOPVIA1, pad_x - 700, pad_y, 420)
-    via_cut(VIA4, pad_x + 700, pad_y)
+    square(TOPVIA1, pad_x - 700, pad_y, 420)
+    square(VIA4, pad_x + 700, pad_y, CUT)
     trunk_x = trunks[out_net]["x"]
     rect(METAL4, min(pad_x + 700, trunk_x) - 250, pad_y - 250, max(pad_x + 700, trunk_x) + 250, pad_y + 250)
-    via_cut(VIA3, trunk_x, pad_y)
+    square(VIA3, trunk_x, pad_y, CUT)
 
     # bottom plate
     strap_y = plate.bottom + 2000
     vss_x = trunks[plate_net]["x"]
     via_x = min(max(vss_x, plate.left + 1000), plate.right - 1000)
     assert trunk_ends[plate_net][0] < strap_y < trunk_ends[plate_net][1]
-    via_cut(VIA4, via_x, strap_y)
+    square(VIA4, via_x, strap_y, CUT)
     rect(METAL4, min(via_x, vss_x) - 250, strap_y - 250, max(via_x, vss_x) + 250, strap_y + 250)
-    via_cut(VIA3, vss_x, strap_y)
+    square(VIA3, vss_x, strap_y, CUT)
 
 
 # LABELS
