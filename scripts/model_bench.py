@@ -36,7 +36,6 @@ SLEW_EDITS = [
 ]
 
 
-
 class BenchError(Exception):
     pass
 
