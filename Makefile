@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotar.toml
 
-.PHONY: all function cosim test signoff headroom ron cascode crossings burst plots gds layout-png drc logic flow clean
+.PHONY: all function cosim test signoff headroom ron cascode crossings groups burst plots gds layout-png drc logic flow clean
 
 all: function
 
@@ -55,6 +55,10 @@ cascode:
 JOBS ?= 2
 crossings: gds
 	JOBS=$(JOBS) $(PYTHON) scripts/crossings.py
+
+# Common-mode error sigma with mismatch on one group of devices at a time, every block schematic
+groups:
+	$(PYTHON) scripts/cm_groups.py
 
 # 200 conversions on the model in 20 bursts of 10, driven by the sequencer
 # The parameters are typed in from one run of the model bench at tt, named in runs/burst.txt.
