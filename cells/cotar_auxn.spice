@@ -11,21 +11,21 @@ xsw rail off vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u
 * The follower current is set with the pair's, because the pair gate is the follower's load.
 xcs1 shs vb_lsp rail vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; about 9 uA, follower pole above 5x the boost crossover
 xcs2 casc vb_lsp rail vdd sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; matched to xcs1
-xfs vss src shs shs sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; weak inversion, own well, so the shift leaves the pair 0.3 V of Vds
-xfr vss vref_n shr shr sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matched to xfs
+xfs vss src shs shs sg13_lv_pmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.72u pd=201.12u ; low density and own well for a small shift, which sets the room under the cascode gate at fs, 105 C
+xfr vss vref_n shr shr sg13_lv_pmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.72u pd=201.12u ; matched to xfs
 
 * INPUT PAIR
 * The pair gate on the cascode source side drives the output, so a rising source pulls the cascode gate down.
-xp1 drain1 shs tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 7 uA, short L for a small gate on the follower
-xp2 drain2 shr tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xp1
+xp1 drain1 shs tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 uA near weak inversion, short L for a small gate on the follower
+xp2 drain2 shr tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xp1
 xtl tail vb_sink vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 14 uA, a copy of the sinks, so it is biased as soon as they are
 
 * PAIR CASCODES
 * The cascode gate sits a fixed I.R above the reference follower's output, so the pair keeps
 * about 0.2 V of Vds at every corner and the cascode takes what gate has left.
 xrc casc shr vss rppd w=0.5u l=27u b=0 ; 14 kohm at 9 uA, 0.13 V above shr
-xk1 gate casc drain1 vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; L=0.5u keeps the pole of drain1 far above the boost crossover
-xk2 mirc casc drain2 vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matched to xk1
+xk1 gate casc drain1 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; L=0.5u keeps the pole of drain1 far above the boost crossover
+xk2 mirc casc drain2 vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; matched to xk1
 
 * MIRROR LOAD
 * A cascoded short-L mirror keeps its pole far above the boost crossover and gives the gain

@@ -15,8 +15,8 @@ xsc1 foldn vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88
 xsc2 foldp vcmfb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; matched to xsc1
 
 * NMOS REGULATED CASCODES
-xcn1 outn gaten foldn vss sg13_lv_nmos w=22u l=0.5u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; 100 uA, narrow enough that its gate leaves the auxn stack room at fs, 1.08 V, 105 C
-xcn2 outp gatep foldp vss sg13_lv_nmos w=22u l=0.5u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u ; matched to xcn1
+xcn1 outn gaten foldn vss sg13_lv_nmos w=44u l=0.5u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u ; 100 uA at low density, so it keeps gm/gds with 60 mV of Vds at the swing end
+xcn2 outp gatep foldp vss sg13_lv_nmos w=44u l=0.5u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u ; matched to xcn1
 xan1 vdd vss foldn driven vref_n vb_lsp vb_sink off ready_b cotar_auxn
 xan2 vdd vss foldp drivep vref_n vb_lsp vb_sink off ready_b cotar_auxn
 
@@ -25,8 +25,8 @@ xsr1 srcn vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2
 xsr2 srcp vb_src vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; matched to xsr1
 
 * PMOS REGULATED CASCODES
-xcp1 outn hgaten srcn vdd sg13_lv_pmos w=120u l=0.4u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; 100 uA, L=0.4u doubles gm/gds over 0.2u
-xcp2 outp hgatep srcp vdd sg13_lv_pmos w=120u l=0.4u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; matched to xcp1
+xcp1 outn hgaten srcn vdd sg13_lv_pmos w=240u l=0.4u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 100 uA at low density for the upper swing end, L=0.4u doubles gm/gds over 0.2u
+xcp2 outp hgatep srcp vdd sg13_lv_pmos w=240u l=0.4u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; matched to xcp1
 xap1 vdd vss srcn hdriven vref_p vb_sink vb_auxp on ready cotar_auxp
 xap2 vdd vss srcp hdrivep vref_p vb_sink vb_auxp on ready cotar_auxp
 
