@@ -18,7 +18,7 @@ xfr vss vref_n shr shr sg13_lv_pmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=
 * The pair gate on the cascode source side drives the output, so a rising source pulls the cascode gate down.
 xp1 drain1 shs tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 uA near weak inversion, short L for a small gate on the follower
 xp2 drain2 shr tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xp1
-xtl tail vb_sink vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 14 uA, a copy of the sinks, so it is biased as soon as they are
+xtl tail vb_sink vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 13 uA on vb_sink, so it is biased as soon as the sinks are. L=1u keeps it near that down to 90 mV at 105 C
 
 * PAIR CASCODES
 * The cascode gate sits a fixed I.R above the reference follower's output, so the pair keeps
@@ -35,6 +35,10 @@ xl1 gates mir rail vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u
 xm2 mir mirc mirs vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide for a low Vsg, which leaves xl2 its Vsd
 xm1 gate mirc gates vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to xm2
 xrm mir mirc vss rppd w=0.5u l=60u b=0 ; 31 kohm at 7 uA, 0.22 V across the cascode and the load
+
+* An accumulation capacitor across xrm shorts it near the boost crossover. Without it, xrm and
+* the cascode gates put the mirror's pole below 150 MHz.
+xcm mirc mir mirc mirc sg13_lv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 45 fF with its gate 0.22 V above its well
 
 * COMPENSATION
 xcc vss gate vss vss sg13_lv_nmos w=2.5u l=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; holds the NMOS boost margin above 55 degrees at tt
