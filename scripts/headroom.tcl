@@ -20,10 +20,10 @@ set devices {
     xsr1 pmos xsr2 pmos xcp1 pmos xcp2 pmos
 }
 
-proc deck {process temp level} {
+proc deck {process passives temp level} {
     global root models devices
     set text "Cotar stack headroom\n"
-    foreach {file section} [list cornerMOSlv.lib mos_$process cornerRES.lib res_typ cornerCAP.lib cap_typ] {
+    foreach {file section} [list cornerMOSlv.lib mos_$process cornerRES.lib res_$passives cornerCAP.lib cap_$passives] {
         append text ".lib [file join $models models $file] $section\n"
     }
     foreach cell {cotar_enable cotar_bias cotar_auxn cotar_auxp cotar_core cotar_cmfb cotar} {
@@ -35,7 +35,8 @@ proc deck {process temp level} {
     append text "eerr outd 0 outp outn 1\nvtarget outd err dc $level\n"
     append text "ep sump 0 vol='vcmi - v(err)/2'\nen sumn 0 vol='vcmi + v(err)/2'\n"
     append text "xdut vdd 0 sump sumn outp outn vcmo iref en cotar\n"
-    append text ".control\nop\nprint v(outp) v(outn)\n"
+    append text ".control\ndc vtarget 0 $level [expr {$level > 0 ? 0.00125 : -0.00125}]\n"
+    append text "let last=length(v(outp))-1\nprint v(outp)\[last\] v(outn)\[last\]\n"
     foreach {name type} $devices {
         set device "@n.xdut.xcore.$name.nsg13_lv_$type"
         append text "print $device\[vds\] $device\[vdss\]\n"
@@ -44,35 +45,49 @@ proc deck {process temp level} {
     return $text
 }
 
+# CORNERS
+# Each process takes the passives that go with it in signoff/cotar.limits.toml.
+set corners {
+    ss wcs -40  ss wcs 105
+    tt typ -40  tt typ 27  tt typ 105
+    ff bcs -40  ff bcs 105
+}
+
 # RUNS
+# Each end is a DC sweep of the differential level from zero, as in the swing bench, because
+# a fresh operating point at the end does not always converge.
 puts [format "%-8s %5s %6s %-6s %9s %9s %9s" corner temp end device vds_mv vdsat_mv margin_mv]
-foreach process {ss tt ff} {
-    foreach temp {-40 105} {
-        foreach level {0.5 -0.5} {
-            set path [file join $work "$process$temp$level.sp"]
-            set file [open $path w]
-            puts $file [deck $process $temp $level]
-            close $file
-            set log [exec sh -c "cd [list $work] && PDK=ihp-sg13g2 ngspice -b [list $path] 2>&1"]
-            if {[regexp -line {^(Error|ERROR).*$} $log line]} {
-                puts stderr "error: $process $temp C: $line"
+foreach {process passives temp} $corners {
+    foreach level {0.55 -0.55} {
+        set path [file join $work "$process$temp$level.sp"]
+        set file [open $path w]
+        puts $file [deck $process $passives $temp $level]
+        close $file
+        set log [exec sh -c "cd [list $work] && PDK=ihp-sg13g2 ngspice -b [list $path] 2>&1"]
+        if {[regexp -line {^(Error|ERROR).*$} $log line]} {
+            puts stderr "error: $process $temp C: $line"
+            exit 1
+        }
+        if {![regexp -line {^v\(outp\)\[last\] = (\S+)} $log all outp]
+            || ![regexp -line {^v\(outn\)\[last\] = (\S+)} $log all outn]
+            || abs($outp - $outn - $level) > 1e-3} {
+            puts stderr "error: the sweep did not reach $level V at $process $temp C"
+            exit 1
+        }
+        foreach {name type} $devices {
+            set pattern "@n\\.xdut\\.xcore\\.$name\\.nsg13_lv_$type\\\[(vds|vdss)\\\] = (\\S+)"
+            set values {}
+            foreach {all kind value} [regexp -all -inline -line $pattern $log] {
+                dict set values $kind [expr {abs($value)}]
+            }
+            if {![dict exists $values vds] || ![dict exists $values vdss]} {
+                puts stderr "error: no operating point for $name at $process $temp C"
                 exit 1
             }
-            foreach {name type} $devices {
-                set pattern "@n\\.xdut\\.xcore\\.$name\\.nsg13_lv_$type\\\[(vds|vdss)\\\] = (\\S+)"
-                set values {}
-                foreach {all kind value} [regexp -all -inline -line $pattern $log] {
-                    dict set values $kind [expr {abs($value)}]
-                }
-                if {![dict exists $values vds] || ![dict exists $values vdss]} {
-                    puts stderr "error: no operating point for $name at $process $temp C"
-                    exit 1
-                }
-                set vds [dict get $values vds]
-                set vdsat [dict get $values vdss]
-                puts [format "%-8s %5s %6s %-6s %9.1f %9.1f %9.1f" $process $temp $level $name \
-                    [expr {1000 * $vds}] [expr {1000 * $vdsat}] [expr {1000 * ($vds - $vdsat)}]]
-            }
+            set vds [dict get $values vds]
+            set vdsat [dict get $values vdss]
+            puts [format "%-8s %5s %6s %-6s %9.1f %9.1f %9.1f" $process $temp $level $name \
+                [expr {1000 * $vds}] [expr {1000 * $vdsat}] [expr {1000 * ($vds - $vdsat)}]]
         }
     }
 }
