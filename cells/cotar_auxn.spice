@@ -16,7 +16,7 @@ xfr vss vref_n shr shr sg13_lv_pmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=
 
 * INPUT PAIR
 * The pair gate on the cascode source side drives the output, so a rising source pulls the cascode gate down.
-xp1 drain1 shs tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 uA near weak inversion, short L for a small gate on the follower
+xp1 drain1 shs tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 7 uA in moderate inversion, short L for a small gate on the follower
 xp2 drain2 shr tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xp1
 xtl tail vb_sink vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 13 uA on vb_sink, so it is biased as soon as the sinks are, L=1u so it keeps that current at 85 mV and 105 C
 
