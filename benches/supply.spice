@@ -28,7 +28,7 @@ rpulln outn vcmo 1e12
 xenable vdd_enable 0 en on off assist_b ready_p ready_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp vb_cmfb outp outn vcmo cotar_enable
 xbias vdd_bias 0 iref on off assist_b vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp vb_cmfb cotar_bias
 xcore vdd_core 0 sump sumn outp outn vcmfb vb_tail vb_src vb_sink vref_n vref_p vb_lsp vb_auxp on off ready_p ready_b cotar_core
-xcmfb vdd_cmfb 0 outp outn vcmo vcmfb vb_cmfb on off cotar_cmfb
+xcmfb vdd_cmfb 0 outp outn vcmo vcmfb vb_cmfb vb_sink on off cotar_cmfb
 
 .control
 * ENABLED

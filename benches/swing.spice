@@ -44,6 +44,11 @@ xdut vdd 0 sump sumn outp outn vcmo iref en cotar
 * same levels the gain agreed with an ac at 10 Hz to 0.01 dB at every corner, which is 0.1 mV of
 * output at the ends.
 save v(outp) v(outn) v(sump) v(sumn) v(hold) v(err) v(vcmo)
+
+* The first level of each sweep is a fresh operating point. On some mismatch samples it needs
+* more than the 50 iterations that a DC sweep allows by default, and then ngspice's transient
+* fallback leaves the servo unsolved at zero.
+option itl2=200
 let step=1.25e-3
 let stop=0.9
 let expected=floor(stop/step+0.5)+1

@@ -22,10 +22,14 @@ JOBS = os.environ.get("JOBS", "8")
 # and every other kit device, the bench's among them, gets mm_ok=0. The group "rest" holds
 # every device that no other group names.
 GROUPS = {
-    "DDA half loads and their mirrors": ["cotar_cmfb.xlo*", "cotar_cmfb.xmo*", "cotar_cmfb.xlr*", "cotar_cmfb.xmr*"],
+    "DDA half loads and their mirrors": [
+        "cotar_cmfb.xlo*", "cotar_cmfb.xmo*", "cotar_cmfb.xlr*", "cotar_cmfb.xmr*",
+        "cotar_cmfb.xro", "cotar_cmfb.xrr", "cotar_cmfb.xrmo", "cotar_cmfb.xrmr",
+        "cotar_cmfb.xf[or]", "cotar_cmfb.xi[or]",
+    ],
     "vb_src master and its copy": ["cotar_bias.xp0*", "cotar_bias.xrp*", "cotar_bias.xm1*"],
     "tail line": ["cotar_bias.xdt*", "cotar_bias.xm2*"],
-    "flip mirror and vcmfb diode": ["cotar_cmfb.xnf*", "cotar_cmfb.xnm*", "cotar_cmfb.xdd*"],
+    "flip mirror and vcmfb diode": ["cotar_cmfb.xnf*", "cotar_cmfb.xnm*", "cotar_cmfb.xrn[fm]", "cotar_cmfb.xdd*"],
     "standing current": ["cotar_cmfb.xsa*", "cotar_cmfb.xsb*", "cotar_bias.xm5*", "cotar_bias.xdc*"],
     "cotar_core": ["cotar_core.*"],
     "cotar_auxn": ["cotar_auxn.*"],
