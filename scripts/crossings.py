@@ -11,7 +11,7 @@ PROJECT = "signoff/cotar.toml"
 WORK = Path("build/crossings")
 CONFIG = WORK / "crossings.toml"
 RECORD = Path("runs/crossings.txt")
-BENCHES = ["ac", "boost", "cmfb", "supply", "wake"]
+BENCHES = ["ac", "boost", "cmfb", "supply", "swing", "wake"]
 
 # CROSSINGS
 # name, process, vdd, temp, passives
