@@ -608,3 +608,43 @@ first level of each DC sweep failed gmin and source stepping, ngspice's transien
 left the 1 F servo unsolved, and the bench counts an unsolved level as below 66 dB. A plain
 operating point of the same circuit solved. The sweep now allows 200 iterations at a point
 (``option itl2=200``), and the sample gives 1.266 Vpp.
+
+Masters of the core's lines
+---------------------------
+
+The vb_src master (one 10u/2u sink copy into a 20u/0.3u PMOS master) and the tail master
+(one copy into one tail finger) hold the core's sources and tail only to about 2%, which
+put 12 and 10 mV of the common-mode sigma at tt (18 and 15 mV at slow_cold) on them. A
+master must mirror at the core's own finger width, L and density, so its area, and with it
+the ratio error, follows its current. Attempts, schematic, 20 fixed seeds at tt / slow_cold,
+supply current at tt on the circuit before the CMFB and stack changes:
+
+1. Banks of seven, six and four single-finger copies into master fingers at the core's
+   density (source, tail and CMFB lines): vb_src 6.6 / 10.0 mV, tail 5.1 / 7.4 mV, 751 uA.
+   The extra gate load made vb_sink settle 35 to 40 ns later.
+2. Nine, seven and three copies, and the assist device narrowed from 2 to 0.7 um, because
+   a wider one overshoots vb_sink under the larger load: vb_src 5.4 / 8.6 mV, tail
+   4.6 / 6.7 mV, 769 uA.
+3. Ten, eight and three copies: vb_src 5.3 / 8.6 mV, tail 4.1 / 6.0 mV, 788 uA.
+
+Kept: four, four and three copies. With the new CMFB and the wider cascodes the whole
+amplifier draws about 790 uA at tt with them, so attempt 3 would break the 800 uA budget.
+With 20 seeds each group's figure moves by about 16% with the draw. The standing copies in
+cotar_cmfb (xsa, xsb) alone give 0.7 to 0.85% of the standing current.
+
+Swing at slow_hot
+-----------------
+
+The nominal swing was 1.03 Vpp at slow_hot against the 1.1 Vpp target, and at ss, 105 C and
+0.25 V per side the NMOS cascode sat 127 mV below its Vdsat. Attempts, core extracted:
+
+1. NMOS cascodes from 22u to 44u/0.5u and PMOS cascodes from 120u to 240u/0.4u, with the
+   auxn followers from 32u to 192u (a smaller shift leaves room under the lower cascode gate
+   at fs, 105 C), the auxn pair at 4u/0.5u and a faster auxp for the wider gate: swing
+   1.27 / 1.38 / 1.11 / 1.145 Vpp at tt / slow_cold / slow_hot / fast_hot, but the NMOS
+   boost margin fell to 52.7 degrees at tt and the boost ratio to 2.03 at fast_hot. Wider
+   cascodes (55u, 66u) gained more swing but lost gain at fast_hot and fs.
+2. The auxn mirror resistor and the cascode gates put a pole near the boost crossover. A
+   6u/3u PMOS accumulation capacitor (about 45 fF) across the resistor, and the auxn tail
+   at 12u/1u so that its current holds at 105 C, bring the NMOS margin to 57 degrees and
+   the ratio to 2.11 at fast_hot.
