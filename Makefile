@@ -26,7 +26,7 @@ build/cosim/cotar_seq.vvp: benches/cotar_seq_cosim.sv rtl/cotar_seq.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -Wno-timescale -s cotar_seq_cosim -o $@ $^
 
-# Vds against Vdsat of every stack device at both swing ends, 1.08 V, -40 and 105 C
+# Vds against Vdsat of every stack device at 0.275 V per side, 1.08 V, ss, tt and ff at -40 and 105 C, tt at 27 C
 headroom:
 	{ echo '# Written by make headroom (scripts/headroom.tcl) from the schematic at 1.08 V.'; tclsh scripts/headroom.tcl; } > runs/headroom.txt
 	cat runs/headroom.txt
@@ -62,8 +62,8 @@ groups:
 
 # 200 conversions on the model in 20 bursts of 10, driven by the sequencer
 # The parameters are typed in from one run of the model bench at tt, named in runs/burst.txt.
-BURST_PARAMETERS := gain_db=89.491 pole_hz=2850.7 cin_pf=0.3202 slew_v_per_us=52.731 wake_ns=275.68 supply_ua=618.59 sleep_ua=0.004543
-BURST_SOURCE := the model bench at tt in .ci/run on a clean clone, core extracted, at commit bd4545b
+BURST_PARAMETERS := gain_db=91.073 pole_hz=2203.1 cin_pf=0.3296 slew_v_per_us=47.669 wake_ns=253.30 supply_ua=786.05 sleep_ua=0.0065005
+BURST_SOURCE := the model bench at tt in .ci/run on a clean clone, core extracted, at commit 2afb944
 BURST_COMPILE := iverilog -g2012 $(BURST_PARAMETERS:%=-Pcotar_burst_tb.%) -o build/burst/burst.vvp \
 	rtl/cotar_seq.sv model/cotar_model.sv model/cotar_burst_tb.sv
 burst:

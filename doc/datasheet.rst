@@ -9,7 +9,8 @@ A PMOS input pair folds into NMOS sinks. Every cascode is a regulated cascode in
 wide-output-swing form, with a source follower in weak inversion between the cascode's
 source and its auxiliary amplifier, so that each current source can sit near its
 saturation voltage. A differential-difference pair of degenerated devices compares the
-outputs with vcmo and sets the output common mode. An enable block parks the outputs and holds the
+outputs with vcmo and sets the output common mode, through degenerated half loads that
+match to about 1% on every die. An enable block parks the outputs and holds the
 cascodes off until the bias is ready, so a sample held on the stage survives the wake.
 
 Pins
@@ -62,8 +63,10 @@ conversion rate of 2.5 MS/s (400 ns per conversion).
      - the middle of the range between the NMOS stack (regulated drain plus cascode) and
        the PMOS stack, so both output ends keep the same margin at 1.08 V
    * - output range of each side
-     - 0.29 to 0.79 V
-     - 0.25 V either way about vcmo, the 1.0 Vpp differential row
+     - 0.25 to 0.815 V
+     - 0.275 V either way about the common mode at the swing ends, which dips a few mV
+       toward the NMOS end. That is 1.1 Vpp nominal, so every mismatch sample keeps the
+       1.0 Vpp row
    * - feedback factor
      - 0.275
      - Cf / (Cf + Cs + Cin), with 0.30 to 0.32 pF of input capacitance
@@ -90,8 +93,10 @@ Blocks
    * - Block
      - Contents
    * - cotar_bias
-     - self-biased wide-swing masters for the NMOS and PMOS lines, replicas that set vref_n
-       and vref_p, reference cut-off, wake assist into the NMOS master
+     - self-biased wide-swing masters for the NMOS and PMOS lines, banks of single-finger
+       sink copies into master fingers at the core's density for the source, tail and CMFB
+       lines, replicas that set vref_n and vref_p, reference cut-off, wake assist into the
+       NMOS master
    * - cotar_core
      - PMOS input pair (160u/0.3u each, weak inversion), NMOS sinks with a fixed part and a
        CMFB share, NMOS and PMOS regulated cascodes, PMOS sources, four auxiliary
@@ -101,8 +106,10 @@ Blocks
        into a differential pair (cascoded on the NMOS side) whose output drives the
        cascode gate
    * - cotar_cmfb
-     - differential-difference pair of four degenerated devices, each half into its own PMOS
-       diode, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb
+     - differential-difference pair of four degenerated devices, each half into a
+       degenerated PMOS load closed as a diode through an NMOS follower, the output half
+       mirrored eight times and the reference half eight times through a flip mirror, their
+       difference into the vcmfb diode on a standing current from vb_cmfb
    * - cotar_enable
      - pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake
        assist pulse
@@ -118,7 +125,7 @@ Performance
 -----------
 
 Every figure in this section comes from one run of ``.ci/run`` on a clean clone at commit
-bd4545b, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
+2afb944, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
 slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
 cotar_core, with its four auxiliary amplifiers, is extracted from its drawn layout
 (capacitance only), and cotar_bias, cotar_cmfb and cotar_enable are schematics with
@@ -126,8 +133,8 @@ estimated wire loads, so a transistor figure is labelled "core extracted". The m
 compares the model with the transistors at the same corner, and the logic and flow rows
 come from the RTL and the routed sequencer. The swing row is judged at 1.08 V at every
 corner. The table is written by ``python3 scripts/datasheet_table.py`` from that run's
-values (build/signoff/cotar/spec/values.csv). The one missed row, dc_gain_typical, is a
-stretch row and stays on signoff/pending.
+values (build/signoff/cotar/spec/values.csv). Every row is met, the two stretch rows too.
+The three mismatch rows of the swing bench are described under Common mode in mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -140,104 +147,104 @@ stretch row and stays on signoff/pending.
      - Status
    * - dc_gain
      - at least 80 dB
-     - 84.18 dB (slow_hot)
-     - 89.49 dB (tt)
+     - 85.35 dB (slow_hot)
+     - 91.41 dB (slow_cold)
      - cotar_core extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 97.67 deg (slow_hot)
-     - 99.49 deg (fast_hot)
+     - 97.64 deg (slow_hot)
+     - 99.53 deg (fast_hot)
      - cotar_core extracted
      - met
    * - settling
      - at most 150 ns
-     - 70.78 ns (slow_hot)
-     - 51.42 ns (slow_cold)
+     - 76.02 ns (slow_hot)
+     - 55.07 ns (slow_cold)
      - cotar_core extracted
      - met
    * - output_swing
      - at least 1 Vpp
-     - 1.03 Vpp (slow_hot vdd=1.08)
-     - 1.323 Vpp (slow_cold vdd=1.08)
+     - 1.11 Vpp (slow_hot vdd=1.08)
+     - 1.383 Vpp (slow_cold vdd=1.08)
      - cotar_core extracted
      - met
    * - wake
      - at most 400 ns
-     - 317 ns (slow_cold)
-     - 275.7 ns (tt)
+     - 276.2 ns (slow_hot)
+     - 235.2 ns (fast_hot)
      - cotar_core extracted
      - met
    * - supply_current
      - at most 1000 uA
-     - 618.6 uA (tt)
-     - 618.6 uA (tt)
+     - 786 uA (tt)
+     - 786 uA (tt)
      - cotar_core extracted
      - met
    * - sleep_current
      - at most 1 uA
-     - 0.5241 uA (fast_hot)
-     - 0.5241 uA (fast_hot)
+     - 0.8284 uA (fast_hot)
+     - 0.8284 uA (fast_hot)
      - cotar_core extracted
      - met
    * - offset_sigma
      - at most 2 mV
-     - 1.407 mV (tt, sigma of 30 samples)
-     - 1.407 mV (tt, sigma of 30 samples)
+     - 0.7833 mV (tt, sigma of 30 samples)
+     - 0.7833 mV (tt, sigma of 30 samples)
      - cotar_core extracted
      - met (stretch)
    * - dc_gain_typical
      - at least 90 dB
-     - 89.49 dB (tt)
-     - 89.49 dB (tt)
+     - 91.07 dB (tt)
+     - 91.07 dB (tt)
      - cotar_core extracted
-     - missed (stretch)
+     - met (stretch)
    * - dc_gain_mismatch
      - at least 80 dB
-     - 83.86 dB (slow_hot sample 6)
-     - 89.83 dB (slow_cold sample 5)
+     - 85.06 dB (slow_hot sample 3)
+     - 91.76 dB (slow_cold sample 5)
      - cotar_core extracted
      - met
    * - function_typical
      - at most 0.1 % of 1 V
-     - 0.0347 % of 1 V (tt)
-     - 0.0347 % of 1 V (tt)
+     - 0.01594 % of 1 V (tt)
+     - 0.01594 % of 1 V (tt)
      - cotar_core extracted
      - met
    * - function
      - at most 0.1 % of 1 V
-     - 0.05701 % of 1 V (fast_hot)
-     - 0.0335 % of 1 V (slow_cold)
+     - 0.02164 % of 1 V (fast_hot)
+     - 0.01537 % of 1 V (slow_cold)
      - cotar_core extracted
      - met
    * - boost_n_stability
      - at least 50 deg
-     - 59.36 deg (tt)
-     - 64.57 deg (fast_hot)
+     - 57.07 deg (tt)
+     - 61.21 deg (fast_hot)
      - cotar_core extracted
      - met
    * - boost_p_stability
      - at least 50 deg
-     - 61.74 deg (slow_cold)
-     - 64.64 deg (slow_hot)
+     - 59.91 deg (slow_cold)
+     - 63.14 deg (slow_hot)
      - cotar_core extracted
      - met
    * - cmfb_stability
      - at least 50 deg
-     - 79.11 deg (fast_hot)
-     - 96.79 deg (slow_cold)
+     - 63.62 deg (fast_hot)
+     - 79.49 deg (slow_cold)
      - cotar_core extracted
      - met
    * - startup
      - at most 1000 ns
-     - 106.4 ns (slow_hot)
-     - 56.4 ns (tt)
+     - 110.1 ns (slow_hot)
+     - 84.43 ns (tt)
      - cotar_core extracted
      - met
    * - model_settling
      - at most 15 %
-     - 3.551 % (tt)
-     - 0.1798 % (slow_hot)
+     - 2.845 % (tt)
+     - 0.5395 % (fast_hot)
      - model against core extracted
      - met
    * - logic_bench
@@ -284,26 +291,44 @@ stretch row and stays on signoff/pending.
      - met
    * - wake_held_sample
      - at most 0.1 %
-     - 0.09111 % (fast_hot)
-     - 0.07335 % (slow_cold)
+     - 0.05951 % (fast_hot)
+     - 0.04976 % (slow_cold)
      - cotar_core extracted
      - met
    * - boost_ratio
      - at least 2
-     - 2.091 (fast_hot)
-     - 2.727 (slow_hot)
+     - 2.243 (fast_hot)
+     - 2.855 (slow_hot)
      - cotar_core extracted
      - met
    * - cm_error_high
      - -20 to 20 mV
-     - -12.1 mV (slow_cold vdd=1.08)
-     - -3.108 mV (tt vdd=1.08)
+     - -16.13 mV (slow_cold vdd=1.08)
+     - -4.27 mV (fast_hot vdd=1.08)
      - cotar_core extracted
      - met
    * - cm_error_low
      - -20 to 20 mV
-     - -12.1 mV (slow_cold vdd=1.08)
-     - -3.108 mV (tt vdd=1.08)
+     - -16.13 mV (slow_cold vdd=1.08)
+     - -4.27 mV (fast_hot vdd=1.08)
+     - cotar_core extracted
+     - met
+   * - output_swing_mismatch
+     - at least 1 Vpp
+     - 1.071 Vpp (slow_hot vdd=1.08 sample 10)
+     - 1.386 Vpp (slow_cold vdd=1.08 sample 9)
+     - cotar_core extracted
+     - met
+   * - cm_error_high_sigma
+     - at most 10 mV
+     - 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples)
+     - 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples)
+     - cotar_core extracted
+     - met
+   * - cm_error_low_sigma
+     - at most 10 mV
+     - 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples)
+     - 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples)
      - cotar_core extracted
      - met
 
@@ -319,11 +344,11 @@ fast_hot, with DRC clean, LVS matched and SIGNOFF PASS.
      - Label
    * - boost_n_margin
      - at least 50 deg
-     - 59.4 deg (tt), 64.6 deg best
+     - 57.1 deg (tt), 61.2 deg best
      - extracted
    * - latchup_tie_distance (LU.b)
      - at most 20 um
-     - 16.4 um
+     - 16.8 um
      - drawn GDS
    * - wide_metal_spacing
      - at least 0 um
@@ -341,93 +366,249 @@ The benches print more figures beside the rows. These are from the same run.
      - slow_hot
      - fast_hot
    * - output resistance, NMOS side (Mohm)
-     - 33.8
-     - 43.2
-     - 21.1
-     - 18.0
-   * - output resistance, PMOS side (Mohm)
-     - 41.5
-     - 24.5
-     - 30.5
-     - 47.4
-   * - main loop crossover (MHz)
-     - 27.6
-     - 29.4
-     - 20.3
-     - 26.1
-   * - NMOS boost loop crossover (MHz)
-     - 71.8
-     - 77.3
-     - 55.4
-     - 54.6
-   * - PMOS boost loop crossover (MHz)
-     - 90.0
-     - 106.4
-     - 71.0
-     - 75.0
-   * - fold-node pole over the NMOS boost crossover
-     - 8.5
-     - 9.4
-     - 8.5
-     - 8.6
-   * - common-mode loop crossover at zero output (MHz)
-     - 8.8
-     - 6.6
-     - 5.6
-     - 9.9
-   * - input capacitance of each input (pF)
-     - 0.320
-     - 0.324
-     - 0.304
-     - 0.317
-   * - slew rate of the differential output (V/us)
-     - 52.7
-     - 45.4
-     - 44.0
-     - 56.9
-   * - enabled supply current (uA)
-     - 618.6
-     - 568.4
-     - 590.5
-     - 669.7
-   * - sources ready after en (ns)
-     - 39.4
-     - 63.6
+     - 38.0
      - 52.9
+     - 23.7
+     - 20.6
+   * - output resistance, PMOS side (Mohm)
+     - 54.2
+     - 32.2
+     - 35.9
+     - 47.7
+   * - main loop crossover (MHz)
+     - 25.8
+     - 27.6
+     - 19.1
+     - 24.2
+   * - NMOS boost loop crossover (MHz)
+     - 66.9
+     - 70.7
+     - 54.5
+     - 54.4
+   * - PMOS boost loop crossover (MHz)
+     - 79.5
+     - 94.0
+     - 63.0
+     - 66.4
+   * - fold-node pole over the NMOS boost crossover
+     - 8.9
+     - 10.0
+     - 8.5
+     - 8.5
+   * - CMFB transconductance G per side (uS)
+     - 235.1
+     - 227.6
+     - 195.5
+     - 222.8
+   * - CMFB half-load pole (MHz)
+     - 44.7
+     - 43.2
+     - 35.6
+     - 44.3
+   * - common-mode loop crossover at zero output (MHz)
+     - 12.5
+     - 12.0
+     - 9.2
+     - 11.4
+   * - input capacitance of each input (pF)
+     - 0.330
+     - 0.332
+     - 0.311
+     - 0.328
+   * - slew rate of the differential output (V/us)
+     - 47.7
+     - 42.0
+     - 40.5
+     - 51.9
+   * - enabled supply current (uA)
+     - 786.0
+     - 718.0
+     - 755.3
+     - 861.4
+   * - sources ready after en (ns)
+     - 42.5
+     - 56.9
+     - 55.6
      - 33.0
    * - lowest summing node during the wake (V)
-     - 0.033
-     - 0.133
-     - -0.010
-     - 0.036
+     - 0.107
+     - 0.134
+     - 0.087
+     - 0.032
    * - largest phase-edge excursion in the function bench (V)
-     - 0.024
-     - 0.015
-     - 0.019
-     - 0.034
+     - 0.022
+     - 0.014
+     - 0.018
+     - 0.030
    * - common-mode error at the swing ends (mV)
-     - -3.1
-     - -12.1
-     - -10.3
-     - -5.6
+     - -5.1
+     - -16.1
+     - -8.3
+     - -4.3
 
 The slew rate is the model bench's (steepest 1 ns of a 0.9 V step in the stage), and the
-enabled supply current at corners other than tt comes from the same bench's supply deck.
+enabled supply current at corners other than tt comes from the same bench's supply deck. At
+tt the CMFB draws 168.9 uA of it and cotar_bias 118.1 uA.
 
 Known limits:
 
-- The CMFB holds the common mode within 20 mV of vcmo at the swing ends at every corner,
-  but its two halves do not match that well. Ten fixed-seed mismatch samples give a sigma
-  of 35 to 44 mV of common-mode error, worst +94.7 mV at the upper swing end at slow_cold
-  (open item cmfb_mismatch).
-- At the range crossings outside the four corners (runs/crossings.txt, commit 7656260)
-  every row that applies is met, with the gain at 81.9 dB at worst, the wake at 307.1 ns at
-  worst and the boost ratio at 2.15 at worst. At sf, 1.08 V, -40 C the cmfb bench found no
-  operating point at 0.25 V per side, so its margin there is not measured. The level shift
-  still carries iref through an rppd (finding N4 of the design review), which costs 2.3 dB
-  of gain at ss with bcs resistors.
+- At the range crossings outside the four corners (runs/crossings.txt, make crossings at
+  commit 84c1dba, core extracted, no mismatch) the gain is at least 82.9 dB, the wake at
+  most 269.8 ns, the CMFB margin at least 55.9 degrees and the swing at least 1.1 Vpp. Two
+  project rows are missed there. At ss with bcs passives, 1.08 V, 105 C the common mode
+  sits 23.5 mV low at the swing ends (16.6 mV at zero output), because the level shift
+  still carries iref through an rppd (finding N4 of the design review) and the core's need
+  for CMFB current moves with it. At ff, 1.08 V, 105 C the held sample comes back 0.113%
+  off, with a summing node 85 mV below ground at the release.
 - The held sample comes back within 0.1% of twice the held input at every corner, but not
   within 0.05%.
+- The wake is under 400 ns everywhere but over the 250 ns target at three corners.
+
+Common mode in mismatch
+-----------------------
+
+An output common-mode error moves both outputs toward one end of the stack, so the output
+nearer that end reaches its limit sooner, and each millivolt of error costs 3 to 4 mV of
+differential swing. Two project rows therefore hold the swing bench on ten fixed-seed
+mismatch samples at every corner at 1.08 V: the swing of every sample (at least 1.0 Vpp)
+and the sigma of the common-mode error at each swing end (at most 10 mV). The nominal
+circuit is drawn for 1.1 Vpp at every corner, with the dip of the common mode at the swing
+ends counted.
+
+.. list-table:: Swing bench at 1.08 V, ten fixed-seed samples, same run as the performance table
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - nominal swing (Vpp)
+     - 1.278
+     - 1.383
+     - 1.110
+     - 1.145
+   * - swing of the worst sample (Vpp)
+     - 1.263 (sample 10)
+     - 1.346 (sample 10)
+     - 1.071 (sample 10)
+     - 1.119 (sample 10)
+   * - nominal common-mode error at the swing ends (mV)
+     - -5.1
+     - -16.1
+     - -8.3
+     - -4.3
+   * - sigma of the error, upper / lower end (mV)
+     - 6.55 / 6.62
+     - 8.42 / 8.39
+     - 6.65 / 6.70
+     - 6.45 / 6.52
+   * - error of the samples, least to greatest (mV)
+     - -17.6 to 1.9
+     - -30.7 to -4.8
+     - -19.8 to 0.2
+     - -15.8 to 4.6
+
+Before this work the same bench gave a sigma of 33.8 to 47.7 mV, and 14 of the 40 samples
+missed 1.0 Vpp (the clean-clone build of cdabb85). With ten samples a sigma is known to
+about 25%, and the seeds are the same in every run.
+
+The error comes from seven groups of devices. ``make groups`` applies mismatch to one group
+at a time (mm_ok=0 on every other kit device, the bench's included) and gives the sample
+standard deviation of the error at the upper swing end over 30 fixed-seed samples at 1.08 V,
+every block schematic. The table before the redesign is runs/cm_groups_before.txt (the
+circuit of cdabb85), and after it runs/cm_groups.txt (commit 84c1dba). The half loads'
+group now includes their resistors and followers, and the flip group its larger mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before, tt / slow_cold (mV)
+     - After, tt / slow_cold (mV)
+   * - DDA half loads and their mirrors
+     - 27.54 / 33.90
+     - 4.86 / 5.10
+   * - vb_src master and its copy
+     - 12.02 / 18.34
+     - 4.57 / 6.54
+   * - tail line
+     - 9.82 / 14.53
+     - 2.65 / 3.52
+   * - flip mirror and vcmfb diode
+     - 8.51 / 10.67
+     - 3.62 / 4.40
+   * - standing current (vb_cmfb line and its copies)
+     - 5.92 / 9.34
+     - 2.34 / 3.36
+   * - cotar_core
+     - 4.68 / 6.90
+     - 2.82 / 3.72
+   * - cotar_auxn
+     - 4.93 / 7.48
+     - 1.56 / 1.88
+   * - cotar_auxp
+     - 1.54 / 2.60
+     - 0.99 / 1.53
+   * - DDA pair devices and source resistors
+     - 1.26 / 1.32
+     - 0.75 / 0.78
+   * - every other device
+     - 1.17 / 1.92
+     - 0.70 / 1.07
+   * - all devices
+     - 25.63 / 34.27
+     - 6.90 / 9.05
+
+Three changes made the difference:
+
+- The DDA's half loads are degenerated by 65 to 110 mV and closed as diodes through NMOS
+  followers, so the pair's drains sit 0.8 to 0.9 V up, out of the degeneration's way, and
+  the follower isolates the mirror gates from the half-load pole. The pair runs at twice
+  its current in devices of twice the area, and the reference half's gain sits in a large
+  4 um flip mirror, which no loop signal passes.
+- The CMFB's DC transconductance G rose 1.3 to 1.7 times, which divides every current error
+  of the core. It is limited by the half-load pole, which must stay three times above the
+  common-mode crossover, and by the CMFB's 180 uA.
+- The masters of the source, tail and CMFB lines each take a bank of single-finger sink
+  copies (four, four and three) into master fingers at the core's own finger width, L and
+  density. Their shares would halve again with four times the copies, which the 800 uA
+  supply budget does not leave room for.
+
+.. list-table:: Common-mode loop, cmfb bench, same run as the performance table
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - G per side (uS)
+     - 235.1
+     - 227.6
+     - 195.5
+     - 222.8
+   * - half-load pole (MHz)
+     - 44.7
+     - 43.2
+     - 35.6
+     - 44.3
+   * - crossover, least to greatest of 0 and +-0.25 V per side (MHz)
+     - 11.9 to 12.5
+     - 10.9 to 12.0
+     - 8.4 to 9.2
+     - 10.9 to 11.4
+   * - phase margin, least (deg)
+     - 70.3
+     - 77.3
+     - 71.5
+     - 63.6
+
+G is measured as the common-mode current that one ampere pushed into each output needs to
+move the common mode by one volt, with the loop closed. The half-load pole is the
+bandwidth of the output half's mirrored current for a current injected at the pair's
+drains, with the sink gates held. The same bench on the circuit before this work gave G of
+129 to 175 uS, on the schematic.
 
 Curves
 ------
@@ -463,23 +644,23 @@ ngspice has no periodic noise analysis, so the output noise of phase 2 is a cont
 estimate. benches/noise.spice holds the stage in phase 2 with noiseless bench servos and
 integrates the differential output noise from 1 kHz to 10 GHz.
 
-.. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit a32113b, core extracted)
+.. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit 2afb944, core extracted)
    :header-rows: 1
 
    * - Corner
      - output_noise_uv (rms, differential)
      - ktc_output_uv
    * - tt
-     - 271
+     - 253
      - 129
    * - slow_cold
-     - 221
+     - 206
      - 113
    * - slow_hot
-     - 295
+     - 271
      - 145
    * - fast_hot
-     - 360
+     - 332
      - 145
 
 The sampled kT/C noise of the two Cs pairs, referred to the output, is printed beside it
@@ -514,60 +695,60 @@ open-loop gain-bandwidth misses (findings M1 and P6 of the design review).
      - slow_hot
      - fast_hot
    * - gain_db
-     - 89.49
-     - 89.28
-     - 84.18
-     - 85.20
+     - 91.07
+     - 91.41
+     - 85.35
+     - 86.05
    * - pole_hz
-     - 2851
-     - 3088
-     - 3828
-     - 4276
+     - 2203
+     - 2260
+     - 3164
+     - 3634
    * - cin_pf
-     - 0.320
-     - 0.324
-     - 0.304
-     - 0.317
+     - 0.330
+     - 0.332
+     - 0.311
+     - 0.328
    * - slew_v_per_us
-     - 52.7
-     - 45.4
-     - 44.0
-     - 56.9
+     - 47.7
+     - 42.0
+     - 40.5
+     - 51.9
    * - wake_ns
-     - 275.7
-     - 317.0
-     - 305.9
-     - 283.8
+     - 253.3
+     - 256.1
+     - 276.2
+     - 235.2
    * - supply_ua
-     - 618.6
-     - 568.4
-     - 590.5
-     - 669.7
+     - 786.0
+     - 718.0
+     - 755.3
+     - 861.4
    * - sleep_ua
-     - 0.0045
-     - 0.0003
-     - 0.056
-     - 0.524
+     - 0.0065
+     - 0.0004
+     - 0.064
+     - 0.828
    * - transistor step settling (ns)
-     - 54.13
-     - 51.42
-     - 70.79
-     - 55.96
+     - 58.32
+     - 55.07
+     - 76.02
+     - 61.11
    * - model step settling (ns)
-     - 52.21
-     - 50.20
-     - 70.66
-     - 56.62
+     - 56.66
+     - 53.94
+     - 75.08
+     - 60.78
    * - settle_error_pct
-     - 3.55
-     - 2.38
-     - 0.18
-     - 1.17
+     - 2.85
+     - 2.04
+     - 1.24
+     - 0.54
 
 ``make burst`` runs 200 conversions on the model in 20 bursts of 10, one burst every 20 us,
 driven by the sequencer with a wake count of 80 clocks. runs/burst.txt records its command
-and the tt parameters it used (those above). It gives a worst error of 0.0059% of 1 V
-against twice the held input, a mean supply current of 136.1 uA over the duty cycle and
+and the tt parameters it used (those above). It gives a worst error of 0.0049% of 1 V
+against twice the held input, a mean supply current of 172.9 uA over the duty cycle and
 400 us of simulated time (model).
 
 Sequencer
@@ -669,8 +850,8 @@ Area
      - Area
      - Source
    * - cotar_core with its four auxiliary amplifiers
-     - 136.88 um x 172.84 um
-     - 23,658 um2
+     - 182.52 um x 173.24 um
+     - 31,619 um2
      - drawn GDS (layout/cotar_core.py)
    * - cotar_bias, cotar_cmfb, cotar_enable
      - not drawn
@@ -709,7 +890,7 @@ with a the amplifier device and f the follower. That circuit is a single mirror 
 differential folded cascode on SG13G2, and four things change.
 
 Supply and stack
-  Each output swings 0.25 V either way about vcmo at 1.08 V, with a source, a PMOS cascode,
+  Each output swings 0.275 V either way about vcmo at 1.08 V, with a source, a PMOS cascode,
   an NMOS cascode and a sink in the stack. The output's range is
 
   .. math::
@@ -717,9 +898,11 @@ Supply and stack
      V_{ref,n} + V_{DSsat,cn} \le V_{out} \le V_{DD} - V_{ref,p} - V_{SDsat,cp}
 
   and with the regulated drains at about 4.5 kT/q and each cascode at about 4 kT/q, the
-  window at 105 C (kT/q = 32.5 mV) is 1.08 - 2 x (0.15 + 0.13) = 0.52 V a side, just over
-  the 0.5 V that the 1.0 Vpp row needs. The published mirror has a single stack and a whole
-  supply for it. Every device of the stack therefore runs in or near weak inversion, and
+  window at 105 C (kT/q = 32.5 mV) is 1.08 - 2 x (0.15 + 0.13) = 0.52 V a side, short of
+  the 0.55 V that 1.1 Vpp needs. At the swing ends the cascodes therefore run below their
+  nominal saturation voltage, and they are drawn wide (44 um NMOS, 240 um PMOS) so that
+  their gm/gds keeps the incremental gain above 66 dB there. The published mirror has a
+  single stack and a whole supply for it. Every device of the stack therefore runs in or near weak inversion, and
   the drains are regulated to a voltage that follows kT/q, not to a fixed shift.
 
 Threshold and the reverse short-channel effect
@@ -739,8 +922,10 @@ Threshold and the reverse short-channel effect
   own wells with no body effect) and the pair is long (2 um, low threshold). The pair,
   its cascode and its tail must fit under the cascode gate, which is the amplifier's
   output at V_ref,n + V_GS,cn. With a fast NMOS at 105 C and 1.08 V that gate is only
-  0.48 V, which set the width of the NMOS cascodes (Design failures, section "Gain at fs,
-  1.08 V, 105 C").
+  about 0.48 V, which limits how wide the NMOS cascodes can be. The auxn followers are
+  drawn wide (192 um) for a small shift, which leaves room under that gate for the 44 um
+  cascodes (Design failures, sections "Gain at fs, 1.08 V, 105 C" and "Swing at
+  slow_hot").
 
 Follower current set by the boost loop's pole
   In the mirror the follower can run at nanoamps. Here it sits inside the boost loop, whose
@@ -754,8 +939,8 @@ Follower current set by the boost loop's pole
      \;\Rightarrow\;
      I_f \ge 2 \pi \cdot 5 f_b \, C_{g,a}\, n\, U_T
 
-  With f_b = 55 MHz (slow_hot), C_g,a of about 25 fF (the 2u/0.5u pair device and its
-  wiring), n = 1.3 and U_T = 32.5 mV at 105 C, I_f must be at least 1.8 uA. The followers
+  With f_b = 55 MHz (slow_hot), C_g,a of about 35 fF (the 4u/0.5u pair device and its
+  wiring), n = 1.3 and U_T = 32.5 mV at 105 C, I_f must be at least 2.6 uA. The followers
   run at about 9 uA, because the same budget holds at the crossings and the follower's own
   junctions add to C_g,a. The main loop is held near 30 MHz at tt by 1.5 pF on each output,
   so that f_b can be twice as high.

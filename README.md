@@ -23,17 +23,17 @@ bias generator takes from a replica at the sinks' and sources' own current densi
       ├─► cotar_core: PMOS pair, NMOS sinks, NMOS and PMOS regulated cascodes ─┬─► outp
  inn ─┘      ├─ cotar_auxn ×2   PMOS followers + cascoded NMOS pair            └─► outn, 1.5 pF each
              └─ cotar_auxp ×2   NMOS followers + PMOS pair
- outp, outn, vcmo ─► cotar_cmfb (differential-difference pair) ─► vcmfb (diode node) ─► share of the NMOS sinks
+ outp, outn, vcmo ─► cotar_cmfb (differential-difference pair, follower-closed half loads) ─► vcmfb (diode node) ─► share of the NMOS sinks
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | cotar | cells/cotar.spice | top level, wiring only |
-| cotar_bias | cells/cotar_bias.spice | self-biased wide-swing masters, replicas for vref_n and vref_p, reference cut-off, wake assist into the NMOS master |
+| cotar_bias | cells/cotar_bias.spice | self-biased wide-swing masters, banks of sink copies into master fingers at the core's density for the source, tail and CMFB lines, replicas for vref_n and vref_p, reference cut-off, wake assist into the NMOS master |
 | cotar_core | cells/cotar_core.spice | PMOS input pair, NMOS sinks (fixed part and CMFB share), regulated cascodes with rsil gate links, PMOS sources |
 | cotar_auxn | cells/cotar_auxn.spice | auxiliary amplifier on an NMOS cascode: PMOS followers, cascoded NMOS pair, cascoded short-L PMOS mirror |
 | cotar_auxp | cells/cotar_auxp.spice | auxiliary amplifier on a PMOS cascode: NMOS followers, PMOS pair, NMOS mirror |
-| cotar_cmfb | cells/cotar_cmfb.spice | differential-difference pair of four degenerated devices, each half into its own PMOS diode, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb |
+| cotar_cmfb | cells/cotar_cmfb.spice | differential-difference pair of four degenerated devices, each half into a degenerated PMOS load closed as a diode through an NMOS follower, the mirrored difference into the vcmfb diode on a standing current from vb_cmfb |
 | cotar_enable | cells/cotar_enable.spice | pin buffer, bias-line clamps, sources-ready detector, output park at vcmo, wake-assist pulse |
 | cotar_seq | rtl/cotar_seq.sv | burst sequencer: enable, wake count, non-overlapping phases with the top plates released first, power-down |
 | cotar_model | model/cotar_model.sv | real-number model of the amplifier in its gain-of-2 stage |
@@ -120,39 +120,38 @@ error against twice the held input, the mean supply current and the simulated ti
 ## Results
 
 The datasheet, doc/datasheet.rst, describes Cotar for a chip team: pins, operating point,
-every row with its worst and best figure, the main curves, noise, the model, the sequencer,
-the area and what changed from the published circuit.
+every row with its worst and best figure, the common mode in mismatch, the main curves,
+noise, the model, the sequencer, the area and what changed from the published circuit.
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit bd4545b, at
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 2afb944, at
 the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
-fast_hot), with an empty HOME. It ended with SIGNOFF PASS for both configurations and took
-16 min 1 s of wall time on 8 cores, with nothing else running. In `signoff/cotar.toml`
-cotar_core is extracted from its drawn layout (capacitance only) and cotar_bias, cotar_cmfb
-and cotar_enable are schematics with estimated wire loads. signoff prints these rows as "on
-the schematic", because part of the circuit is not drawn. The table is written by
+fast_hot, and 1.08 V at every corner for the swing rows), with an empty HOME. It ended with
+SIGNOFF PASS for both configurations. In `signoff/cotar.toml` cotar_core is extracted from
+its drawn layout (capacitance only) and cotar_bias, cotar_cmfb and cotar_enable are
+schematics with estimated wire loads. signoff prints these rows as "on the schematic",
+because part of the circuit is not drawn. The table is written by
 `python3 scripts/datasheet_table.py --markdown` from that run's
-build/signoff/cotar/spec/values.csv. The one row marked missed is a stretch row, which
-gates nothing and stands on `signoff/pending`.
+build/signoff/cotar/spec/values.csv. Every row is met, the two stretch rows too.
 
 | Row | Limit | Worst (where) | Best (where) | Label | Status |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 84.18 dB (slow_hot) | 89.49 dB (tt) | cotar_core extracted | met |
-| phase_margin | at least 55 deg | 97.67 deg (slow_hot) | 99.49 deg (fast_hot) | cotar_core extracted | met |
-| settling | at most 150 ns | 70.78 ns (slow_hot) | 51.42 ns (slow_cold) | cotar_core extracted | met |
-| output_swing | at least 1 Vpp | 1.03 Vpp (slow_hot vdd=1.08) | 1.323 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
-| wake | at most 400 ns | 317 ns (slow_cold) | 275.7 ns (tt) | cotar_core extracted | met |
-| supply_current | at most 1000 uA | 618.6 uA (tt) | 618.6 uA (tt) | cotar_core extracted | met |
-| sleep_current | at most 1 uA | 0.5241 uA (fast_hot) | 0.5241 uA (fast_hot) | cotar_core extracted | met |
-| offset_sigma | at most 2 mV | 1.407 mV (tt, sigma of 30 samples) | 1.407 mV (tt, sigma of 30 samples) | cotar_core extracted | met (stretch) |
-| dc_gain_typical | at least 90 dB | 89.49 dB (tt) | 89.49 dB (tt) | cotar_core extracted | missed (stretch) |
-| dc_gain_mismatch | at least 80 dB | 83.86 dB (slow_hot sample 6) | 89.83 dB (slow_cold sample 5) | cotar_core extracted | met |
-| function_typical | at most 0.1 % of 1 V | 0.0347 % of 1 V (tt) | 0.0347 % of 1 V (tt) | cotar_core extracted | met |
-| function | at most 0.1 % of 1 V | 0.05701 % of 1 V (fast_hot) | 0.0335 % of 1 V (slow_cold) | cotar_core extracted | met |
-| boost_n_stability | at least 50 deg | 59.36 deg (tt) | 64.57 deg (fast_hot) | cotar_core extracted | met |
-| boost_p_stability | at least 50 deg | 61.74 deg (slow_cold) | 64.64 deg (slow_hot) | cotar_core extracted | met |
-| cmfb_stability | at least 50 deg | 79.11 deg (fast_hot) | 96.79 deg (slow_cold) | cotar_core extracted | met |
-| startup | at most 1000 ns | 106.4 ns (slow_hot) | 56.4 ns (tt) | cotar_core extracted | met |
-| model_settling | at most 15 % | 3.551 % (tt) | 0.1798 % (slow_hot) | model against core extracted | met |
+| dc_gain | at least 80 dB | 85.35 dB (slow_hot) | 91.41 dB (slow_cold) | cotar_core extracted | met |
+| phase_margin | at least 55 deg | 97.64 deg (slow_hot) | 99.53 deg (fast_hot) | cotar_core extracted | met |
+| settling | at most 150 ns | 76.02 ns (slow_hot) | 55.07 ns (slow_cold) | cotar_core extracted | met |
+| output_swing | at least 1 Vpp | 1.11 Vpp (slow_hot vdd=1.08) | 1.383 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
+| wake | at most 400 ns | 276.2 ns (slow_hot) | 235.2 ns (fast_hot) | cotar_core extracted | met |
+| supply_current | at most 1000 uA | 786 uA (tt) | 786 uA (tt) | cotar_core extracted | met |
+| sleep_current | at most 1 uA | 0.8284 uA (fast_hot) | 0.8284 uA (fast_hot) | cotar_core extracted | met |
+| offset_sigma | at most 2 mV | 0.7833 mV (tt, sigma of 30 samples) | 0.7833 mV (tt, sigma of 30 samples) | cotar_core extracted | met (stretch) |
+| dc_gain_typical | at least 90 dB | 91.07 dB (tt) | 91.07 dB (tt) | cotar_core extracted | met (stretch) |
+| dc_gain_mismatch | at least 80 dB | 85.06 dB (slow_hot sample 3) | 91.76 dB (slow_cold sample 5) | cotar_core extracted | met |
+| function_typical | at most 0.1 % of 1 V | 0.01594 % of 1 V (tt) | 0.01594 % of 1 V (tt) | cotar_core extracted | met |
+| function | at most 0.1 % of 1 V | 0.02164 % of 1 V (fast_hot) | 0.01537 % of 1 V (slow_cold) | cotar_core extracted | met |
+| boost_n_stability | at least 50 deg | 57.07 deg (tt) | 61.21 deg (fast_hot) | cotar_core extracted | met |
+| boost_p_stability | at least 50 deg | 59.91 deg (slow_cold) | 63.14 deg (slow_hot) | cotar_core extracted | met |
+| cmfb_stability | at least 50 deg | 63.62 deg (fast_hot) | 79.49 deg (slow_cold) | cotar_core extracted | met |
+| startup | at most 1000 ns | 110.1 ns (slow_hot) | 84.43 ns (tt) | cotar_core extracted | met |
+| model_settling | at most 15 % | 2.845 % (tt) | 0.5395 % (fast_hot) | model against core extracted | met |
 | logic_bench | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 (one run) | 0 (one run) | RTL in Icarus | met |
 | flow_setup_slow | at least 0 ns | 1.152 ns (one run) | 1.152 ns (one run) | routed netlist | met |
@@ -160,48 +159,61 @@ gates nothing and stands on `signoff/pending`.
 | flow_setup_fast | at least 0 ns | 2.704 ns (one run) | 2.704 ns (one run) | routed netlist | met |
 | flow_hold_fast | at least 0 ns | 0.149 ns (one run) | 0.149 ns (one run) | routed netlist | met |
 | flow_routing | at most 0 | 0 (one run) | 0 (one run) | routed netlist | met |
-| wake_held_sample | at most 0.1 % | 0.09111 % (fast_hot) | 0.07335 % (slow_cold) | cotar_core extracted | met |
-| boost_ratio | at least 2 | 2.091 (fast_hot) | 2.727 (slow_hot) | cotar_core extracted | met |
-| cm_error_high | -20 to 20 mV | -12.1 mV (slow_cold vdd=1.08) | -3.108 mV (tt vdd=1.08) | cotar_core extracted | met |
-| cm_error_low | -20 to 20 mV | -12.1 mV (slow_cold vdd=1.08) | -3.108 mV (tt vdd=1.08) | cotar_core extracted | met |
+| wake_held_sample | at most 0.1 % | 0.05951 % (fast_hot) | 0.04976 % (slow_cold) | cotar_core extracted | met |
+| boost_ratio | at least 2 | 2.243 (fast_hot) | 2.855 (slow_hot) | cotar_core extracted | met |
+| cm_error_high | -20 to 20 mV | -16.13 mV (slow_cold vdd=1.08) | -4.27 mV (fast_hot vdd=1.08) | cotar_core extracted | met |
+| cm_error_low | -20 to 20 mV | -16.13 mV (slow_cold vdd=1.08) | -4.27 mV (fast_hot vdd=1.08) | cotar_core extracted | met |
+| output_swing_mismatch | at least 1 Vpp | 1.071 Vpp (slow_hot vdd=1.08 sample 10) | 1.386 Vpp (slow_cold vdd=1.08 sample 9) | cotar_core extracted | met |
+| cm_error_high_sigma | at most 10 mV | 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples) | 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples) | cotar_core extracted | met |
+| cm_error_low_sigma | at most 10 mV | 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples) | 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples) | cotar_core extracted | met |
+
+The last three rows run the swing bench on ten fixed-seed mismatch samples at every corner.
+Before this circuit the same samples gave a common-mode sigma of 34 to 48 mV and 14 of 40
+dies under 1.0 Vpp. The per-corner figures, the share of each group of devices before and
+after (runs/cm_groups_before.txt and runs/cm_groups.txt, `make groups`, schematic) and the
+CMFB's transconductance and half-load pole are in the datasheet, section Common mode in
+mismatch.
 
 The same run judged `signoff/cotar_core.toml`, the drawn core alone at tt, slow_cold and
 fast_hot: DRC and LVS clean, and SIGNOFF PASS.
 
 | Row of the drawn core | Limit | Figure | Label |
 |---|---|---|---|
-| boost_n_margin | at least 50 deg | 59.4 deg (tt), 64.6 deg best | extracted |
-| latchup_tie_distance (LU.b) | at most 20 um | 16.4 um | drawn GDS |
+| boost_n_margin | at least 50 deg | 57.1 deg (tt), 61.2 deg best | extracted |
+| latchup_tie_distance (LU.b) | at most 20 um | 16.8 um | drawn GDS |
 | wide_metal_spacing | at least 0 um | 0.16 um | drawn GDS |
-| area, reported | not bound | 136.88 um x 172.84 um, 23,658 um2 | drawn GDS |
+| area, reported | not bound | 182.52 um x 173.24 um, 31,619 um2 | drawn GDS |
 
 Figures the benches print beside the rows, from the same run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| rout_n_mohm, NMOS side | 33.8 | 43.2 | 21.1 | 18.0 |
-| rout_p_mohm, PMOS side | 41.5 | 24.5 | 30.5 | 47.4 |
-| main loop crossover in the boost bench, MHz | 27.6 | 29.4 | 20.3 | 26.1 |
-| NMOS and PMOS boost crossovers, MHz | 71.8, 90.0 | 77.3, 106.4 | 55.4, 71.0 | 54.6, 75.0 |
-| fold-node pole over the NMOS boost crossover | 8.5 | 9.4 | 8.5 | 8.6 |
-| cmfb crossover at zero, MHz | 8.8 | 6.6 | 5.6 | 9.9 |
-| input_cm_v in the step bench | 0.2500 | 0.2499 | 0.2499 | 0.2501 |
-| wake ready_ns, sources ready after en | 39.4 | 63.6 | 52.9 | 33.0 |
-| wake, differential output and common mode in band, ns after en | 106.9, 275.7 | 178.5, 317.0 | 168.4, 305.9 | 108.8, 283.8 |
-| wake sum_min_v, lowest summing node | 0.033 | 0.133 | -0.010 | 0.036 |
+| rout_n_mohm, NMOS side | 38.0 | 52.9 | 23.7 | 20.6 |
+| rout_p_mohm, PMOS side | 54.2 | 32.2 | 35.9 | 47.7 |
+| main loop crossover in the boost bench, MHz | 25.8 | 27.6 | 19.1 | 24.2 |
+| NMOS and PMOS boost crossovers, MHz | 66.9, 79.5 | 70.7, 94.0 | 54.5, 63.0 | 54.4, 66.4 |
+| fold-node pole over the NMOS boost crossover | 8.9 | 10.0 | 8.5 | 8.5 |
+| g_cm_us, CMFB transconductance per side | 235.1 | 227.6 | 195.5 | 222.8 |
+| half_pole_hz, CMFB half-load pole, MHz | 44.7 | 43.2 | 35.6 | 44.3 |
+| cmfb crossover at zero, MHz | 12.5 | 12.0 | 9.2 | 11.4 |
+| swing of the worst of ten samples, Vpp | 1.263 | 1.346 | 1.071 | 1.119 |
+| input_cm_v in the step bench | 0.2501 | 0.2500 | 0.2500 | 0.2502 |
+| wake ready_ns, sources ready after en | 42.5 | 56.9 | 55.6 | 33.0 |
+| wake sum_min_v, lowest summing node | 0.107 | 0.134 | 0.087 | 0.032 |
 | swing unsolved_points | 0 | 0 | 0 | 0 |
-| function excursion_v, largest phase-edge excursion | 0.024 | 0.015 | 0.019 | 0.034 |
-| model pole_hz and cin_pf (pF) | 2851, 0.320 | 3088, 0.324 | 3828, 0.304 | 4276, 0.317 |
-| CMFB supply current, uA | 93.2 | | | 122.8 |
+| function excursion_v, largest phase-edge excursion | 0.022 | 0.014 | 0.018 | 0.030 |
+| model pole_hz and cin_pf (pF) | 2203, 0.330 | 2260, 0.332 | 3164, 0.311 | 3634, 0.328 |
+| CMFB and bias supply current, uA | 168.9, 118.1 | | | 218.3, 120.1 |
 
 The flow bench gave 1.152 ns of setup and 0.413 ns of hold slack at the slow corner, 2.704
 and 0.149 ns at the fast corner, no violation after routing, and 14.88 ns of non-overlap at
 the phase outputs at the slow corner. `make burst` (runs/burst.txt, model, on the tt
-parameters of the same run) gave a worst conversion error of 0.0059% of 1 V and 136.1 uA of
-mean supply current over 200 conversions in 20 bursts. The lowest cascode current during
-the step is in runs/cascode.txt (schematic, 22 uA at worst), and the crossings of the
-supply and temperature ranges are in runs/crossings.txt (commit 7656260, the same circuit
-and benches).
+parameters of the same run) gave a worst conversion error of 0.0049% of 1 V and 172.9 uA of
+mean supply current over 200 conversions in 20 bursts. The stack margins at 0.275 V per
+side are in runs/headroom.txt (`make headroom`, schematic, commit 2afb944), and the
+crossings of the supply and temperature ranges in runs/crossings.txt (`make crossings`,
+commit 84c1dba, the same circuit and benches). Two project rows are missed at one crossing
+each and stay on `signoff/pending`.
 
 The plots come from the same run: the open-loop gain and phase, the step and the wake at
 each corner, the swing curve at 1.08 V, the six conversions of the function bench at tt and
@@ -245,11 +257,12 @@ Longer records are make targets whose last output is kept in `runs/`:
 
 | Target | Record | What it shows |
 |---|---|---|
-| `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at both swing ends, 1.08 V, -40 and 105 C |
+| `make headroom` | runs/headroom.txt | Vds against the saturation voltage of every stack device at 0.275 V per side, 1.08 V, ss, tt and ff at -40 and 105 C and tt at 27 C |
 | `make ron` | runs/stage_ron.txt | on-resistance and time constant of each stage switch at slow_cold |
 | `make cascode` | runs/cascode.txt | lowest current of each NMOS cascode during the settling step, at tt and fast_hot |
 | `make burst` | runs/burst.txt | 200 duty-cycled conversions on the model, driven by the sequencer |
-| `make crossings` | runs/crossings.txt | the shortest bench of each block (ac, boost, cmfb, supply and wake) at the nine range crossings, with no mismatch, and each row that applies there |
+| `make crossings` | runs/crossings.txt | the shortest bench of each block (ac, boost, cmfb, supply, swing and wake) at the nine range crossings, with no mismatch, and each row that applies there |
+| `make groups` | runs/cm_groups.txt | the common-mode error sigma with mismatch on one group of devices at a time, 30 fixed-seed samples at tt and slow_cold, every block schematic |
 | `make plots` | doc/open_loop.png, doc/step.png, doc/wake.png, doc/swing.png, doc/function.png | curves of the last `signoff run` |
 
 `scripts/crossings.py` adds the crossings to a configuration of its own in `build/crossings/`,
@@ -281,6 +294,7 @@ tests/faults/:
 | auxn_compensation_oversized | the auxn compensation device drawn 25 um by 25 um instead of 2.5 um by 2.5 um, which drops the NMOS boost loop far below the main loop and slows the step | settling |
 | pair_drain_wrong_fold | in the layout script, one input device's drains on the other fold node | lvs (signoff/cotar_core.toml) |
 | seq_gap_after_short | the sequencer's gap after phase 2 counted one clock short | logic_bench |
+| cmfb_mirror_finger_short | the CMFB's output-half mirror drawn with seven fingers instead of eight | cm_error_high |
 
 The tools come from the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`
 and its Icarus Verilog bridge, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the
