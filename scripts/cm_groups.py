@@ -14,7 +14,7 @@ CELLS = ["cotar_bias", "cotar_core", "cotar_auxn", "cotar_auxp", "cotar_cmfb", "
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim"}
 FIGURE = "cm_error_high_mv"
 SAMPLES = int(os.environ.get("SAMPLES", "30"))
-CORNERS = os.environ.get("CORNERS", "tt,slow_cold,slow_hot").split(",")
+CORNERS = os.environ.get("CORNERS", "tt,slow_cold").split(",")
 JOBS = os.environ.get("JOBS", "8")
 
 # GROUPS
@@ -29,7 +29,7 @@ GROUPS = {
     ],
     "vb_src master and its copy": ["cotar_bias.xp0*", "cotar_bias.xrp*", "cotar_bias.xm1*"],
     "tail line": ["cotar_bias.xdt*", "cotar_bias.xm2*"],
-    "flip mirror and vcmfb diode": ["cotar_cmfb.xnf*", "cotar_cmfb.xnm*", "cotar_cmfb.xrn[fm]", "cotar_cmfb.xdd*"],
+    "flip mirror and vcmfb diode": ["cotar_cmfb.xnf*", "cotar_cmfb.xnm*", "cotar_cmfb.xdd*"],
     "standing current": ["cotar_cmfb.xsa*", "cotar_cmfb.xsb*", "cotar_bias.xm5*", "cotar_bias.xdc*"],
     "cotar_core": ["cotar_core.*"],
     "cotar_auxn": ["cotar_auxn.*"],
