@@ -132,8 +132,9 @@ schematics with estimated wire loads. signoff prints these rows as "on the schem
 because part of the circuit is not drawn. The table is written by
 `python3 scripts/datasheet_table.py --markdown` from that run's
 build/signoff/cotar/spec/values.csv. Every row is met, the two stretch rows too.
-A second `.ci/run` on a clean clone of 4e65db3, whose later commits change only documents,
-records and a script's defaults, gave the same values.csv for both configurations and took
+A second `.ci/run` on a clean clone of 4e65db3 (the commits after 2afb944 change only
+documents, records, the burst parameters and a script's defaults) gave the same values.csv
+for both configurations and took
 28 min 35 s of wall time on 8 cores with nothing else running, over the 20 minute target
 (open item ci_time).
 
