@@ -5,7 +5,10 @@ import shutil
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+from crossings import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build/groups")
@@ -90,6 +93,7 @@ def slug(group):
 
 
 def configuration(folder):
+    options = tomllib.loads((ROOT / "signoff/cotar.toml").read_text())["spice"]["options"]
     cells = '", "'.join(f"{folder}/cells/{cell}.spice" for cell in ("cotar_core", "cotar_auxn", "cotar_auxp"))
     return f'''include = "signoff/cotar.limits.toml"
 name = "groups"
@@ -105,7 +109,7 @@ schematic = ["{cells}"]
 layout = ""
 
 [spice]
-options = "method=gear reltol=1e-4 vntol=1e-7 rshunt=1e12"
+options = "{options}"
 
 [[bench]]
 name = "swing"
@@ -158,12 +162,6 @@ def measure(group):
     return {corner: statistics.stdev(sample_values(out, corner)) for corner in CORNERS}
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + " with uncommitted changes" * bool(dirty.stdout.strip())
-
-
 def main(names):
     groups = names or [*GROUPS, "rest", "all"]
     record = [
@@ -186,6 +184,6 @@ def main(names):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (GroupError, OSError) as error:
+    except (GroupError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
