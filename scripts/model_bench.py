@@ -16,7 +16,8 @@ from measure import SettleError, WaveformError, read, slew_rate  # noqa: E402
 from measure.__main__ import UsageError, measure, parser, step_signal  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "cotar.toml"
-ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+TYPICAL = "tt"  # the corner whose column the model's defaults hold
 JOBS = 3  # ngspice runs at once
 SLEW_WINDOW = 1e-9
 NGSPICE_MINUTES = 30
@@ -154,9 +155,12 @@ def settle_ns(path, rule):
 
 
 # MODEL
-def model_step(folder, parameters):
+def model_step(folder, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-Pcotar_model_step_tb.{name}={value!r}" for name, value in parameters.items()]
+    overrides = []
+    if parameters:
+        values = ", ".join(f".{name}({value!r})" for name, value in parameters.items())
+        overrides = [f"-DMODEL_PARAMETERS={values}"]
     sources = [str(ROOT / "model" / "cotar_model.sv"), str(ROOT / "model" / "cotar_model_step_tb.sv")]
     commands = [
         ["iverilog", "-g2012", *overrides, "-o", "step.vvp", *sources],
@@ -213,13 +217,24 @@ def main():
     transistor = settle_ns(work / "step" / "step.txt", rule)
     model = settle_ns(model_step(work / "model", parameters), rule)
     error = 100 * abs(model - transistor) / transistor
-
-    for name, value in [
+    printed = [
         *parameters.items(),
         ("transistor_settle_ns", transistor),
         ("model_settle_ns", model),
         ("settle_error_pct", error),
-    ]:
+    ]
+
+    # DEFAULTS
+    # A chip-level simulation that overrides no parameter gets the typical amplifier, so the
+    # bare model is held to the transistors at the typical corner alone.
+    if os.environ["SIGNOFF_CORNER"] == TYPICAL:
+        bare = settle_ns(model_step(work / "model_defaults"), rule)
+        printed += [
+            ("default_settle_ns", bare),
+            ("default_settle_error_pct", 100 * abs(bare - transistor) / transistor),
+        ]
+
+    for name, value in printed:
         print(f"{name} = {value:.6g}")
 
 

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -130,3 +131,22 @@ def test_model_step(tmp_path, parameters, expected_ns):
     parameters = {"wake_ns": 300.0, "supply_ua": 500.0, "sleep_ua": 0.5, "cin_pf": 0.0, **parameters}
     path = bench.model_step(tmp_path, parameters)
     assert bench.settle_ns(path, bench.step_rule()) == pytest.approx(expected_ns, rel=0.01)
+
+
+def test_bare_model_runs_on_its_defaults(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
+    text = (ROOT / "model" / "cotar_model.sv").read_text()
+    defaults = {
+        name: float(value)
+        for name, value in re.findall(r"parameter real (\w+) = ([-+.eE\d]+)", text)
+        if name not in ("cs_pf", "cf_pf", "vcmo", "step_ns")
+    }
+    assert set(defaults) == {
+        "gain_db", "pole_hz", "slew_v_per_us", "wake_ns", "supply_ua", "sleep_ua", "cin_pf"
+    }
+    bare = bench.settle_ns(bench.model_step(tmp_path / "bare"), bench.step_rule())
+    passed = bench.settle_ns(bench.model_step(tmp_path / "passed", defaults), bench.step_rule())
+    halved = {**defaults, "pole_hz": defaults["pole_hz"] / 2}
+    slower = bench.settle_ns(bench.model_step(tmp_path / "halved", halved), bench.step_rule())
+    assert bare == pytest.approx(passed, rel=1e-6)
+    assert slower > 1.5 * bare
