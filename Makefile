@@ -61,11 +61,8 @@ groups:
 	$(PYTHON) scripts/cm_groups.py
 
 # 200 conversions on the model in 20 bursts of 10, driven by the sequencer
-# The parameters are typed in from one run of the model bench at tt, named in runs/burst.txt.
-BURST_PARAMETERS := gain_db=91.073 pole_hz=2203.1 cin_pf=0.3296 slew_v_per_us=47.669 wake_ns=253.30 supply_ua=786.05 sleep_ua=0.0065005
-BURST_SOURCE := the model bench at tt in .ci/run on a clean clone, core extracted, at commit 2afb944
-BURST_COMPILE := iverilog -g2012 $(BURST_PARAMETERS:%=-Pcotar_burst_tb.%) -o build/burst/burst.vvp \
-	rtl/cotar_seq.sv model/cotar_model.sv model/cotar_burst_tb.sv
+# The model runs on its defaults, the model bench's column at tt.
+BURST_COMPILE := iverilog -g2012 -o build/burst/burst.vvp rtl/cotar_seq.sv model/cotar_model.sv model/cotar_burst_tb.sv
 burst:
 	mkdir -p build/burst
 	$(BURST_COMPILE)
@@ -73,7 +70,7 @@ burst:
 	{ echo '# Written by make burst (model/cotar_burst_tb.sv), model figures.'; \
 	  echo '# $(BURST_COMPILE)' | tr -s '\t ' ' '; \
 	  echo '# vvp -n build/burst/burst.vvp'; \
-	  echo '# Parameters typed in from the model bench ($(BURST_SOURCE)).'; \
+	  echo "# Parameters are cotar_model's defaults, the model bench's column at tt."; \
 	  echo '# worst_error_pct is |vout - 2 vin| at the end of each phase 2, vin held at the fall of sample_top,'; \
 	  echo '# in % of 1 V. mean_supply_ua is averaged over the whole simulated time.'; \
 	  echo "# Run time $$(( $$(date +%s) - start )) s."; \

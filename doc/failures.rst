@@ -648,3 +648,20 @@ The nominal swing was 1.03 Vpp at slow_hot against the 1.1 Vpp target, and at ss
    6u/3u PMOS accumulation capacitor (about 45 fF) across the resistor, and the auxn tail
    at 12u/1u so that its current holds at 105 C, bring the NMOS margin to 57 degrees and
    the ratio to 2.11 at fast_hot.
+
+Model defaults
+--------------
+
+The model's default parameters were estimates from before the first transistor run (90.9
+dB, 4 kHz, 70 V/us, 330 ns, 486 uA, 0.4 uA, 0.3 pF) and matched no corner. The model bench
+and ``make burst`` passed every parameter, so no row looked at them, and a chip-level
+simulation that overrode none got a model that settled about twice as fast as the
+amplifier. The model bench now also runs the model's step with no parameter passed, and the
+model_defaults row holds it within 15% of the transistors' step at tt. On the old defaults
+it settled in 31.86 ns against 58.32 ns, 45.4% early (``signoff sim`` of the model bench at
+tt, core extracted).
+
+Fix: the defaults are the model bench's tt column (91.0731 dB, 2203.11 Hz, 47.6685 V/us,
+253.297 ns, 786.045 uA, 0.00650052 uA, 0.329616 pF), so the bare model is the typical
+amplifier. It now settles in 56.66 ns, 2.84% early, the same as the model_settling row at
+tt. ``make burst`` runs the model on these defaults.

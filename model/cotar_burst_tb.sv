@@ -3,13 +3,6 @@
 
 module cotar_burst_tb;
 
-  parameter real gain_db = 90.9;
-  parameter real pole_hz = 4.0e3;
-  parameter real slew_v_per_us = 70.0;
-  parameter real wake_ns = 330.0;
-  parameter real supply_ua = 486.0;
-  parameter real sleep_ua = 0.4;
-  parameter real cin_pf = 0.3;
   parameter int bursts = 20;
   parameter int conversions = 10;            // per burst
   parameter int wake_cycles = 80;            // 400 ns, the specification's wake
@@ -35,10 +28,8 @@ module cotar_burst_tb;
     .sample_bottom(sample_bottom), .amplify(amplify), .done(done), .busy(busy)
   );
 
-  cotar_model #(
-    .gain_db(gain_db), .pole_hz(pole_hz), .slew_v_per_us(slew_v_per_us), .wake_ns(wake_ns),
-    .supply_ua(supply_ua), .sleep_ua(sleep_ua), .cin_pf(cin_pf), .step_ns(0.1)
-  ) amplifier (
+  // The model runs on its defaults, which are the typical amplifier.
+  cotar_model #(.step_ns(0.1)) amplifier (
     .en(en), .sample(sample_top), .amplify(amplify), .vin(vin), .vout(vout), .vcm(vcm),
     .idd_ua(idd_ua)
   );
@@ -89,13 +80,13 @@ module cotar_burst_tb;
     $display("conversions_per_burst = %0d", conversions);
     $display("burst_period_ns = %g", period_ns);
     $display("wake_count = %0d", wake_cycles);
-    $display("gain_db = %g", gain_db);
-    $display("pole_hz = %g", pole_hz);
-    $display("slew_v_per_us = %g", slew_v_per_us);
-    $display("wake_ns = %g", wake_ns);
-    $display("supply_ua = %g", supply_ua);
-    $display("sleep_ua = %g", sleep_ua);
-    $display("cin_pf = %g", cin_pf);
+    $display("gain_db = %g", amplifier.gain_db);
+    $display("pole_hz = %g", amplifier.pole_hz);
+    $display("slew_v_per_us = %g", amplifier.slew_v_per_us);
+    $display("wake_ns = %g", amplifier.wake_ns);
+    $display("supply_ua = %g", amplifier.supply_ua);
+    $display("sleep_ua = %g", amplifier.sleep_ua);
+    $display("cin_pf = %g", amplifier.cin_pf);
     $display("conversions = %0d", count);
     $display("worst_error_pct = %.6f", worst_pct);
     $display("mean_supply_ua = %.3f", charge / $realtime);

@@ -2,15 +2,16 @@
 `timescale 1ns / 1ps
 
 module cotar_model #(
-  parameter real gain_db = 90.9,           // open-loop DC gain
-  parameter real pole_hz = 4.0e3,          // open-loop dominant pole
-  parameter real slew_v_per_us = 70.0,     // differential output
-  parameter real wake_ns = 330.0,          // en rising to a settled output
-  parameter real supply_ua = 486.0,        // enabled
-  parameter real sleep_ua = 0.4,           // power-down
+  // The defaults are the model bench's column at tt. Other corners pass their own column.
+  parameter real gain_db = 91.0731,        // open-loop DC gain
+  parameter real pole_hz = 2203.11,        // open-loop dominant pole
+  parameter real slew_v_per_us = 47.6685,  // differential output
+  parameter real wake_ns = 253.297,        // en rising to a settled output
+  parameter real supply_ua = 786.045,      // enabled
+  parameter real sleep_ua = 0.00650052,    // power-down, vdd pin
   parameter real cs_pf = 1.0,
   parameter real cf_pf = 0.5,
-  parameter real cin_pf = 0.3,             // amplifier input, each side
+  parameter real cin_pf = 0.329616,        // amplifier input, each side
   parameter real vcmo = 0.54,
   parameter real step_ns = 0.05
 ) (
