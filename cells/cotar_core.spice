@@ -31,7 +31,7 @@ xap1 vdd vss srcn hdriven vref_p vb_sink vb_auxp on ready cotar_auxp
 xap2 vdd vss srcp hdrivep vref_p vb_sink vb_auxp on ready cotar_auxp
 
 * OUTPUT LOAD
-* Slows the main loop to about 30 MHz at tt, so that both boost loops cross at least
+* Slows the main loop to about 21 MHz at tt, so that both boost loops cross at least
 * twice as high at every corner.
 xco1 outn vss cap_cmim w=31.5u l=31.5u ; 1.5 pF
 xco2 outp vss cap_cmim w=31.5u l=31.5u ; matched to xco1
