@@ -24,7 +24,7 @@ Pins
      - Function
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V. The sleep_current row counts the vdd pin alone
    * - inp, inn
      - input
      - input pair gates, common mode 0.25 V
@@ -33,10 +33,12 @@ Pins
      - outp - outn follows +A (inp - inn)
    * - vcmo
      - input
-     - output common mode, 0.54 V from the ADC's reference
+     - output common mode, 0.54 V from the ADC's reference. In power-down it still
+       supplies the leakage of the parked outputs
    * - iref
      - input
-     - 10 uA into the pin from a reference mirror, cut off inside Cotar in power-down
+     - 10 uA into the pin from a reference mirror. In power-down it is cut off inside
+       Cotar and takes the cut-off device's leakage
    * - en
      - input
      - high enables the amplifier, low powers it down
@@ -72,12 +74,17 @@ conversion rate of 2.5 MS/s (400 ns per conversion).
      - Cf / (Cf + Cs + Cin), with 0.30 to 0.32 pF of input capacitance
    * - output load inside the amplifier
      - 1.5 pF each side
-     - cap_cmim on outp and outn, which holds the main loop near 28 MHz at tt so that both
+     - cap_cmim on outp and outn, which holds the main loop near 21 MHz at tt so that both
        boost loops cross at least twice as high
    * - reference current
      - 10 uA
      - the bias generator copies it to 160 uA of tail, 180 uA per sink and 100 uA per
        source
+   * - phase-2 switches
+     - at slow_cold, at most 1.94 kohm on each Cf over 0.3 to 0.8 V and 1.02 kohm across
+       the Cs bottom plates at vcmi
+     - the on-resistances of the stage bench's own switches (runs/stage_ron.txt,
+       ``make ron``, schematic), with which the function rows are met
 
 The stage resets Cf and shorts the outputs in phase 1 while Cs samples the input, and
 closes Cf around the amplifier in phase 2. The top plates (summing nodes) are released one
@@ -135,6 +142,10 @@ come from the RTL and the routed sequencer. The swing row is judged at 1.08 V at
 corner. The table is written by ``python3 scripts/datasheet_table.py`` from that run's
 values (build/signoff/cotar/spec/values.csv). Every row is met, the two stretch rows too.
 The three mismatch rows of the swing bench are described under Common mode in mismatch.
+The step and loop benches place Cs and Cf on the amplifier without switches, so the
+settling and the phase margin leave out the switches' resistance. The phase margin comes
+from a voltage and a current injected at the amplifier inputs and combined as in
+Middlebrook's double injection, which holds for the amplifier's finite input impedance.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +342,10 @@ The three mismatch rows of the swing bench are described under Common mode in mi
      - 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples)
      - cotar_core extracted
      - met
+
+sleep_current counts the vdd pin alone. In power-down, vcmo still supplies the leakage of
+the parked outputs, and iref that of the cut-off device. Both come on top of sleep_current
+and are largest at fast_hot.
 
 The same run judged ``signoff/cotar_core.toml``, the drawn core alone at tt, slow_cold and
 fast_hot, with DRC clean, LVS matched and SIGNOFF PASS.
@@ -642,7 +657,8 @@ Noise
 
 ngspice has no periodic noise analysis, so the output noise of phase 2 is a continuous-time
 estimate. benches/noise.spice holds the stage in phase 2 with noiseless bench servos and
-integrates the differential output noise from 1 kHz to 10 GHz.
+integrates the differential output noise from 1 kHz to 10 GHz. It places Cs and Cf on the
+amplifier without switches, so the switches' noise and resistance are left out.
 
 .. list-table:: Output noise in phase 2 (signoff sim of benches/noise.spice at commit 2afb944, core extracted)
    :header-rows: 1
@@ -675,16 +691,22 @@ model/cotar_model.sv is a real-number model of the amplifier in its gain-of-2 st
 chip-level simulation. While amplify is high the differential output moves toward
 2 vin / (1 + 1/(A beta)), where vin is the input held at the fall of sample and
 beta = Cf / (Cs + Cf + Cin), with the time constant 1 / (2 pi f_p (1 + A beta)) and never
-faster than the slew limit. While sample
-alone is high the outputs are shorted, and until wake_ns after en rises they stay parked.
-The supply current is supply_ua when enabled and sleep_ua in power-down.
+faster than the slew limit. While sample alone is high the outputs are shorted, and until
+wake_ns after en rises they stay parked. The supply current is supply_ua when enabled and
+sleep_ua (the vdd pin alone) in power-down. The model has no switch resistance.
+
+The model's defaults are the tt column of the model bench below, so the bare model is the
+typical amplifier, and a simulation at another corner passes that corner's column.
 
 The model bench takes every parameter from the transistors at the corner it runs at, with
 the core extracted, and compares the settling of the step bench's 0.5 V step with the
-model's own step. The pole is the ac run's, unity_hz over the DC gain, and Cin is the
-amplifier's input capacitance on each side, which the ac run prints at 1 MHz. Both boost
-loops cross at least twice as high as the main loop, so the step has no slow part that the
-open-loop gain-bandwidth misses (findings M1 and P6 of the design review).
+model's own step. At tt it also runs the bare model's step, which the model_defaults row
+holds to the same 15%. The step bench has no switches either, so a stage's switches slow
+the transistors' settling beyond the model's. The pole is the ac run's, unity_hz over the
+DC gain, and Cin is the amplifier's input capacitance on each side, which the ac run prints
+at 1 MHz. Both boost loops cross at least twice as high as the main loop, so the step has
+no slow part that the open-loop gain-bandwidth misses (findings M1 and P6 of the design
+review).
 
 .. list-table:: Model bench, same run as the performance table
    :header-rows: 1
@@ -746,8 +768,8 @@ open-loop gain-bandwidth misses (findings M1 and P6 of the design review).
      - 0.54
 
 ``make burst`` runs 200 conversions on the model in 20 bursts of 10, one burst every 20 us,
-driven by the sequencer with a wake count of 80 clocks. runs/burst.txt records its command
-and the tt parameters it used (those above). It gives a worst error of 0.0049% of 1 V
+driven by the sequencer with a wake count of 80 clocks, on the model's defaults.
+runs/burst.txt records its command and those parameters. It gives a worst error of 0.0049% of 1 V
 against twice the held input, a mean supply current of 172.9 uA over the duty cycle and
 400 us of simulated time (model).
 
@@ -942,7 +964,7 @@ Follower current set by the boost loop's pole
   With f_b = 55 MHz (slow_hot), C_g,a of about 35 fF (the 4u/0.5u pair device and its
   wiring), n = 1.3 and U_T = 32.5 mV at 105 C, I_f must be at least 2.6 uA. The followers
   run at about 9 uA, because the same budget holds at the crossings and the follower's own
-  junctions add to C_g,a. The main loop is held near 30 MHz at tt by 1.5 pF on each output,
+  junctions add to C_g,a. The main loop is held near 21 MHz at tt by 1.5 pF on each output,
   so that f_b can be twice as high.
 
 Replica reference

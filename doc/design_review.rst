@@ -10,9 +10,10 @@ mismatch and layout work. M1 to M3 came from the model, the crossings and the sw
 once the core was drawn. P1, P5, P6 and P8 came from a third reading, of the plan's change
 to a one-path CMFB and an enforced boost crossover, after the release with the core drawn.
 Q1 came from a mismatch run of the swing bench on that release, and Q2 to Q8 from a fourth
-reading, by hand calculation, of the plan's answer to it. The findings of that reading
+reading, by hand calculation, of the plan's answer to it. The findings of the third reading
 that belong to later work (P2, P3, P4, P7, P9) are taken with that work and are not in the
-table yet.
+table yet. S1 and S2 came from reading the model and the datasheet as a chip team would use
+them.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +314,15 @@ table yet.
      - No change beyond P3's target, which the level-shift work must meet. A sample's
        offset shows in its gain.
      - dc_gain_mismatch row, ``make headroom``
+   * - S1
+     - The model on its own defaults at tt settles the 0.5 V step in 31.9 ns against the
+       transistors' 58.3 ns, 45% early.
+     - moderate
+     - Defaults set to the model bench's tt column.
+     - model_defaults row
+   * - S2
+     - Voltage injection alone reads the phase margin 12 degrees high, as 0.33 pF of input
+       faces 1.5 pF behind the break. Documents omitted power-down pin leakage and switches.
+     - minor
+     - Double injection, and the datasheet names both.
+     - phase_margin row

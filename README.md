@@ -62,11 +62,11 @@ sample keeps its charge. When en rises:
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V. The sleep_current row counts the vdd pin alone |
 | inp, inn | input | input pair gates, common mode 0.25 V |
 | outp, outn | output | outp - outn follows +A (inp - inn) |
-| vcmo | input | output common mode, 0.54 V from the ADC's reference |
-| iref | input | 10 uA into the pin from a reference mirror |
+| vcmo | input | output common mode, 0.54 V from the ADC's reference. In power-down it still supplies the leakage of the parked outputs, on top of sleep_current and largest at fast_hot |
+| iref | input | 10 uA into the pin from a reference mirror. In power-down it is cut off inside Cotar and takes the cut-off device's leakage, on top of sleep_current and largest at fast_hot |
 | en | input | high enables the amplifier |
 
 ## Model
@@ -92,7 +92,10 @@ at vcmo. The model steps at a fixed 0.05 ns.
 
 The model bench (`scripts/model_bench.py`, bench model in `signoff/cotar.toml`) takes every
 parameter from the transistors at the corner it runs at, with cotar_core extracted, and then
-compares the settling of the step bench's 0.5 V step with the model's own step.
+compares the settling of the step bench's 0.5 V step with the model's own step. The model's
+defaults are the bench's tt column, so the bare model is the typical amplifier, and a
+simulation at another corner passes that corner's column. At tt the bench also runs the
+bare model's step, which the model_defaults row holds to the same 15%.
 
 | Parameter | Meaning | Taken from |
 |---|---|---|
@@ -113,9 +116,9 @@ model's first output after a wake comes one settling time later than theirs.
 `make burst` runs 200 conversions on the model in Icarus, as 20 bursts of 10 with a burst
 every 20 us, driven by rtl/cotar_seq.sv with a wake count of 80 cycles (400 ns). Its
 testbench is model/cotar_burst_tb.sv, kept beside the model because it is a SystemVerilog
-bench run by make, while tests/ holds the pytest suite. The record, runs/burst.txt, gives
-the parameters and the model bench run that they were typed in from, the worst conversion
-error against twice the held input, the mean supply current and the simulated time.
+bench run by make, while tests/ holds the pytest suite. The model runs on its defaults. The
+record, runs/burst.txt, gives the parameters, the worst conversion error against twice the
+held input, the mean supply current and the simulated time.
 
 ## Results
 
@@ -212,8 +215,8 @@ Figures the benches print beside the rows, from the same run:
 
 The flow bench gave 1.152 ns of setup and 0.413 ns of hold slack at the slow corner, 2.704
 and 0.149 ns at the fast corner, no violation after routing, and 14.88 ns of non-overlap at
-the phase outputs at the slow corner. `make burst` (runs/burst.txt, model, on the tt
-parameters of the same run) gave a worst conversion error of 0.0049% of 1 V and 172.9 uA of
+the phase outputs at the slow corner. `make burst` (runs/burst.txt, model, on the model's
+defaults, which are the tt column of the same run) gave a worst conversion error of 0.0049% of 1 V and 172.9 uA of
 mean supply current over 200 conversions in 20 bursts. The stack margins at 0.275 V per
 side are in runs/headroom.txt (`make headroom`, schematic, commit 2afb944), and the
 crossings of the supply and temperature ranges in runs/crossings.txt (`make crossings`,
