@@ -132,7 +132,7 @@ Performance
 -----------
 
 Every figure in this section comes from one run of ``.ci/run`` on a clean clone at commit
-2afb944, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
+90d12db, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives),
 slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives).
 cotar_core, with its four auxiliary amplifiers, is extracted from its drawn layout
 (capacitance only), and cotar_bias, cotar_cmfb and cotar_enable are schematics with
@@ -164,8 +164,8 @@ Middlebrook's double injection, which holds for the amplifier's finite input imp
      - met
    * - phase_margin
      - at least 55 deg
-     - 97.64 deg (slow_hot)
-     - 99.53 deg (fast_hot)
+     - 85.37 deg (fast_hot)
+     - 86.53 deg (slow_hot)
      - cotar_core extracted
      - met
    * - settling
@@ -342,6 +342,12 @@ Middlebrook's double injection, which holds for the amplifier's finite input imp
      - 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples)
      - cotar_core extracted
      - met
+   * - model_defaults
+     - at most 15 %
+     - 2.845 % (tt)
+     - 2.845 % (tt)
+     - model against core extracted
+     - met
 
 sleep_current counts the vdd pin alone. In power-down, vcmo still supplies the leakage of
 the parked outputs, and iref that of the cut-off device. Both come on top of sleep_current
@@ -390,7 +396,12 @@ The benches print more figures beside the rows. These are from the same run.
      - 32.2
      - 35.9
      - 47.7
-   * - main loop crossover (MHz)
+   * - main loop crossover, loop bench (MHz)
+     - 21.0
+     - 22.8
+     - 16.0
+     - 19.5
+   * - main loop crossover, boost bench (MHz)
      - 25.8
      - 27.6
      - 19.1
@@ -463,7 +474,9 @@ The benches print more figures beside the rows. These are from the same run.
 
 The slew rate is the model bench's (steepest 1 ns of a 0.9 V step in the stage), and the
 enabled supply current at corners other than tt comes from the same bench's supply deck. At
-tt the CMFB draws 168.9 uA of it and cotar_bias 118.1 uA.
+tt the CMFB draws 168.9 uA of it and cotar_bias 118.1 uA. The boost bench breaks the main
+loop with a voltage alone, which reads its crossover about a fifth high, so the boost_ratio
+row, which divides each boost crossover by it, is conservative.
 
 Known limits:
 
@@ -769,9 +782,9 @@ review).
 
 ``make burst`` runs 200 conversions on the model in 20 bursts of 10, one burst every 20 us,
 driven by the sequencer with a wake count of 80 clocks, on the model's defaults.
-runs/burst.txt records its command and those parameters. It gives a worst error of 0.0049% of 1 V
-against twice the held input, a mean supply current of 172.9 uA over the duty cycle and
-400 us of simulated time (model).
+runs/burst.txt records its command and those parameters. It gives a worst error of 0.0049%
+of 1 V against twice the held input, a mean supply current of 172.9 uA over the duty cycle
+and 400 us of simulated time (model).
 
 Sequencer
 ---------

@@ -126,7 +126,7 @@ The datasheet, doc/datasheet.rst, describes Cotar for a chip team: pins, operati
 every row with its worst and best figure, the common mode in mismatch, the main curves,
 noise, the model, the sequencer, the area and what changed from the published circuit.
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 2afb944, at
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 90d12db, at
 the corners tt, slow_cold, slow_hot and fast_hot (1.08 V at the slow corners, 1.32 V at
 fast_hot, and 1.08 V at every corner for the swing rows), with an empty HOME. It ended with
 SIGNOFF PASS for both configurations. In `signoff/cotar.toml` cotar_core is extracted from
@@ -134,17 +134,14 @@ its drawn layout (capacitance only) and cotar_bias, cotar_cmfb and cotar_enable 
 schematics with estimated wire loads. signoff prints these rows as "on the schematic",
 because part of the circuit is not drawn. The table is written by
 `python3 scripts/datasheet_table.py --markdown` from that run's
-build/signoff/cotar/spec/values.csv. Every row is met, the two stretch rows too.
-A second `.ci/run` on a clean clone of 4e65db3 (the commits after 2afb944 change only
-documents, records, the burst parameters and a script's defaults) gave the same values.csv
-for both configurations and took
-28 min 35 s of wall time on 8 cores with nothing else running, over the 20 minute target
-(open item ci_time).
+build/signoff/cotar/spec/values.csv. Every row is met, the two stretch rows too. The run
+took 31 min 52 s of wall time on 8 cores with nothing else running, over the 20 minute
+target (open item ci_time).
 
 | Row | Limit | Worst (where) | Best (where) | Label | Status |
 |---|---|---|---|---|---|
 | dc_gain | at least 80 dB | 85.35 dB (slow_hot) | 91.41 dB (slow_cold) | cotar_core extracted | met |
-| phase_margin | at least 55 deg | 97.64 deg (slow_hot) | 99.53 deg (fast_hot) | cotar_core extracted | met |
+| phase_margin | at least 55 deg | 85.37 deg (fast_hot) | 86.53 deg (slow_hot) | cotar_core extracted | met |
 | settling | at most 150 ns | 76.02 ns (slow_hot) | 55.07 ns (slow_cold) | cotar_core extracted | met |
 | output_swing | at least 1 Vpp | 1.11 Vpp (slow_hot vdd=1.08) | 1.383 Vpp (slow_cold vdd=1.08) | cotar_core extracted | met |
 | wake | at most 400 ns | 276.2 ns (slow_hot) | 235.2 ns (fast_hot) | cotar_core extracted | met |
@@ -174,6 +171,7 @@ for both configurations and took
 | output_swing_mismatch | at least 1 Vpp | 1.071 Vpp (slow_hot vdd=1.08 sample 10) | 1.386 Vpp (slow_cold vdd=1.08 sample 9) | cotar_core extracted | met |
 | cm_error_high_sigma | at most 10 mV | 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples) | 8.418 mV (slow_cold vdd=1.08, sigma of 10 samples) | cotar_core extracted | met |
 | cm_error_low_sigma | at most 10 mV | 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples) | 8.388 mV (slow_cold vdd=1.08, sigma of 10 samples) | cotar_core extracted | met |
+| model_defaults | at most 15 % | 2.845 % (tt) | 2.845 % (tt) | model against core extracted | met |
 
 The last three rows run the swing bench on ten fixed-seed mismatch samples at every corner.
 Before this circuit the same samples gave a common-mode sigma of 34 to 48 mV and 14 of 40
@@ -198,7 +196,8 @@ Figures the benches print beside the rows, from the same run:
 |---|---|---|---|---|
 | rout_n_mohm, NMOS side | 38.0 | 52.9 | 23.7 | 20.6 |
 | rout_p_mohm, PMOS side | 54.2 | 32.2 | 35.9 | 47.7 |
-| main loop crossover in the boost bench, MHz | 25.8 | 27.6 | 19.1 | 24.2 |
+| main loop crossover in the loop bench, MHz | 21.0 | 22.8 | 16.0 | 19.5 |
+| main loop crossover in the boost bench, voltage injection alone, MHz | 25.8 | 27.6 | 19.1 | 24.2 |
 | NMOS and PMOS boost crossovers, MHz | 66.9, 79.5 | 70.7, 94.0 | 54.5, 63.0 | 54.4, 66.4 |
 | fold-node pole over the NMOS boost crossover | 8.9 | 10.0 | 8.5 | 8.5 |
 | g_cm_us, CMFB transconductance per side | 235.1 | 227.6 | 195.5 | 222.8 |
@@ -216,8 +215,8 @@ Figures the benches print beside the rows, from the same run:
 The flow bench gave 1.152 ns of setup and 0.413 ns of hold slack at the slow corner, 2.704
 and 0.149 ns at the fast corner, no violation after routing, and 14.88 ns of non-overlap at
 the phase outputs at the slow corner. `make burst` (runs/burst.txt, model, on the model's
-defaults, which are the tt column of the same run) gave a worst conversion error of 0.0049% of 1 V and 172.9 uA of
-mean supply current over 200 conversions in 20 bursts. The stack margins at 0.275 V per
+defaults, which are the tt column of the same run) gave a worst conversion error of
+0.0049% of 1 V and 172.9 uA of mean supply current over 200 conversions in 20 bursts. The stack margins at 0.275 V per
 side are in runs/headroom.txt (`make headroom`, schematic, commit 2afb944), and the
 crossings of the supply and temperature ranges in runs/crossings.txt (`make crossings`,
 commit 84c1dba, the same circuit and benches). Two project rows are missed at one crossing
