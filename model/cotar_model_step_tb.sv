@@ -15,17 +15,13 @@ module cotar_model_step_tb;
 
   // The model bench passes a corner's parameters in MODEL_PARAMETERS. Without it the model
   // runs on its own defaults.
-`ifdef MODEL_PARAMETERS
+`ifndef MODEL_PARAMETERS
+`define MODEL_PARAMETERS
+`endif
   cotar_model #(`MODEL_PARAMETERS) dut (
     .en(en), .sample(sample), .amplify(amplify), .vin(vin), .vout(vout), .vcm(vcm),
     .idd_ua(idd_ua)
   );
-`else
-  cotar_model dut (
-    .en(en), .sample(sample), .amplify(amplify), .vin(vin), .vout(vout), .vcm(vcm),
-    .idd_ua(idd_ua)
-  );
-`endif
 
   initial origin_ns = dut.wake_ns + 1000.0;
 
