@@ -10,8 +10,6 @@ module cotar_model_step_tb;
 
   logic en, sample, amplify;
   real vin, vout, vcm, idd_ua;
-  real origin_ns;
-  integer file;
 
   // The model bench passes a corner's parameters in MODEL_PARAMETERS. Without it the model
   // runs on its own defaults.
@@ -23,7 +21,9 @@ module cotar_model_step_tb;
     .idd_ua(idd_ua)
   );
 
-  initial origin_ns = dut.wake_ns + 1000.0;
+  // Set at declaration, so that both initial blocks read it at time zero whatever their order.
+  real origin_ns = dut.wake_ns + 1000.0;
+  integer file;
 
   // STIMULUS
   initial begin
